@@ -1,0 +1,122 @@
+Design review
+=============
+
+The plan was reviewed before design work started, by reviewers who saw only the
+specification and the plan. Each finding below was shown with a failing case.
+A second review of the plan later added three cases (R1 to R3). The last column
+names the bench or project row in ``signoff/varve.toml`` that covers the case;
+where a case is not covered yet it is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Second stage at tt, 1.8 V, 27 C. VDS of D3 is VGS(D3) - VSG(D5), about
+       0.3 - 0.7 V, so D3 and D4 sit in triode, two of the three log terms
+       vanish and the slope is a quarter of what the TC needs.
+     - blocker
+     - An nfet_01v8 source follower with its own nano-ampere sink between the
+       source of D5 (D6) and the gate of D3 (D4). The nMOS/pMOS pairs stay and
+       the follower adds one ratio to the slope.
+     - ``headroom`` bench: VDS of D3 and D4 at codes 0, 32 and 63
+   * - 2
+     - Slow corner (ss, 1.4 V, 0 C). Cascoded tails cost 0.3 V and leave both
+       stages 0.1 to 0.15 V short of headroom.
+     - blocker
+     - Single weak-inversion tails, cascodes on the mirrors only, lvt input
+       devices in the second stage, and a margin of 4VT + 25 mV on every
+       saturated device at codes 0, 32 and 63.
+     - ``headroom`` bench at every corner; ``line`` and ``psrr`` at slow
+   * - 3
+     - Test mode on VCTAT at ff, 70 C. VCTAT near 0.3 V leaves a normal lvt
+       pair no tail headroom, and a pMOS mirror load leaves 0.3 V of input
+       range at 1.4 V. Nothing locked reads VCTAT at the pin, yet the
+       production trim fits the CTAT slope from it.
+     - major
+     - Input pair in deep weak inversion over a weak-inversion tail, first
+       stage folded into pMOS current sources, VCTAT kept within about
+       0.25 to 0.45 V.
+     - ``testpin`` bench on all three probes; ``follower`` sweep from 0.2 to 0.9 V
+   * - 4
+     - MR's gate drive from weak-inversion gate-source voltages stays below the
+       pMOS threshold, so the loop current is undefined.
+     - major
+     - MR's gate is driven from a long pMOS in strong inversion; where 1.4 V
+       does not allow 100 mV above threshold, MR runs in moderate inversion by
+       design and its law is taken from a temperature sweep.
+     - ``bias`` bench: MR overdrive, loop current, VCTAT slope, loop-broken
+       crossings
+   * - 5
+     - A slow-PTAT, fast-CTAT corner trimmed about code 32. The log law leaves
+       too little slope range above 32, so the best code reaches 63.
+     - major
+     - The typical best code sits at the log centre (near 16) with 8 base
+       units, and the step at code 0 stays under 14 uV/C.
+     - ``trim`` bench: best code and slope range on each side, every corner
+       and 16 mismatch samples
+   * - 6
+     - Mismatch sample, carry from code 31 to 32. A 12 um^2 unit has a 6.2 %
+       current spread, so a carry reverses in about two of three sets of 48.
+     - major
+     - Units of about 23 um^2 of nfet_01v8_lvt, for a 4 sigma carry.
+     - ``trim`` bench: reversals and smallest step, 16 samples a corner
+   * - 7
+     - test_en high with probe_sel at 3 runs the follower with an open input;
+       a probe change shares charge with VCTAT.
+     - minor
+     - The buffer enable is test_en and probe_sel not 3; the production
+       procedure waits 1 ms after each probe change.
+     - ``varve_ctrl`` decode; ``testmode`` bench
+   * - 8
+     - Slow corner, VREF near 0.9 V into 1 MOhm: 60 dB of loop gain leaves
+       0.1 mV of the systematic budget.
+     - minor
+     - Follower loop gain of at least 72 dB at slow into 1 MOhm.
+     - ``follower`` bench loop gain; ``testpin`` bench
+   * - 9
+     - The locked configuration is of kind models, which runs no DRC or LVS on
+       the drawn core.
+     - major
+     - Once drawn, the core gets its layout key in ``varve.toml`` and a
+       configuration of kind analog, ``signoff/core.toml``.
+     - not built yet, listed in ``signoff/pending``
+   * - 10
+     - 10 us supply ramp at tt. With M3 and M4 copied from M1, each stage has a
+       stable state at zero current; ngspice's default gmin hides it.
+     - blocker
+     - M3 and M4 of each stage take their gates from the bias block's lines.
+     - ``settle`` and ``whole`` benches with ``gmin=1e-15`` at 0 and 70 C
+   * - 11
+     - Test path off at ff, 70 C. With inp clamped the mux leaks 7 to 48 pA
+       (to vss) or 1.5 nA (to vdd) out of the probed nodes.
+     - major
+     - inp floats when the follower is off; mux devices have L of at least
+       0.5 um.
+     - ``leakage`` bench at every corner
+   * - R1
+     - Slow corner. The first stage must give the 0.66 V that the second stage
+       needs, but its D2 side then has only 0.5 V of VSG, which asks for
+       thousands of squares.
+     - major
+     - see below
+     - ``headroom`` bench at slow
+   * - R2
+     - Entering test mode on VPTAT1 from a floating inp near 0 V shares about
+       1 pF with VPTAT1 and leaves VREF 2 mV off after 1 ms.
+     - major
+     - see below
+     - ``testmode`` bench: every probe entered from 0 V and from each other
+       probe's level
+   * - R3
+     - No row reads VCTAT or VPTAT1 at the test pin, so swapped probes or a
+       follower out of range at VCTAT pass every row.
+     - major
+     - The ``testpin`` bench selects all three probes in turn and reports the
+       worst error.
+     - ``testpin`` bench, every corner

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+"""Write the synthesised varve_ctrl as a SPICE subcircuit of sky130_fd_sc_hd cells."""
+import argparse
+import json
+import sys
+
+SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
+
+
+def read_kit_cells(path):
+    """Map each kit subcircuit name to (port list, definition text)."""
+    cells = {}
+    lines = open(path).read().splitlines()
+    index = 0
+    while index < len(lines):
+        line = lines[index]
+        if line.lower().startswith(".subckt"):
+            header = line.split()
+            body = [line]
+            index += 1
+            while index < len(lines) and lines[index].startswith("+"):
+                header += lines[index][1:].split()
+                body.append(lines[index])
+                index += 1
+            while index < len(lines):
+                body.append(lines[index])
+                if lines[index].lower().startswith(".ends"):
+                    break
+                index += 1
+            cells[header[1]] = (header[2:], "\n".join(body))
+        index += 1
+    return cells
+
+
+def bit_names(module):
+    names = {}
+    ports = []
+    for port, info in module["ports"].items():
+        bits = info["bits"]
+        for position, bit in enumerate(bits):
+            name = port if len(bits) == 1 else f"{port}{position}"
+            if isinstance(bit, str):
+                raise ValueError(f"port {name} is tied to constant {bit}")
+            names[bit] = name
+            ports.append(name)
+    return names, ports
+
+
+def convert(netlist, kit_cells, top="varve_ctrl"):
+    module = netlist["modules"][top]
+    names, ports = bit_names(module)
+    instances = []
+    used = []
+    for number, (cell_name, cell) in enumerate(sorted(module["cells"].items())):
+        kind = cell["type"]
+        if kind not in kit_cells:
+            raise ValueError(f"cell {cell_name} has type {kind}, which the kit does not define")
+        kit_ports, _ = kit_cells[kind]
+        nodes = []
+        for pin in kit_ports:
+            if pin in SUPPLIES:
+                nodes.append(SUPPLIES[pin])
+                continue
+            bits = cell["connections"].get(pin)
+            if not bits or len(bits) != 1 or isinstance(bits[0], str):
+                raise ValueError(f"pin {pin} of {cell_name} is unconnected or constant")
+            nodes.append(names.get(bits[0], f"n{bits[0]}"))
+        instances.append(f"xcell{number} {' '.join(nodes)} {kind}")
+        if kind not in used:
+            used.append(kind)
+    if not instances:
+        raise ValueError("the netlist holds no cells")
+
+    out = ["* varve_ctrl mapped to sky130_fd_sc_hd, written by scripts/ctrl_spice.py from the Yosys netlist"]
+    out.append(f".subckt {top} vdd vss {' '.join(ports)}")
+    out += instances
+    out.append(f".ends {top}")
+    out.append("")
+    out.append("* kit cells used above, copied at build time")
+    out += [kit_cells[kind][1] for kind in used]
+    return "\n".join(out) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", help="Yosys JSON netlist")
+    parser.add_argument("kit", help="sky130_fd_sc_hd.spice of the kit")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    text = convert(json.load(open(args.netlist)), read_kit_cells(args.kit))
+    with open(args.output, "w") as handle:
+        handle.write(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
