@@ -1,0 +1,47 @@
+* varve_pstage: first PTAT stage, pMOS input, vptat1 = vctat + VGG1
+.subckt varve_pstage vdd vss vin out fb pg ng nc
+
+* tail
+* one bias unit on pg, long so it stays in weak inversion at 0.12 V
+XT tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* input pair, D1 carries four times the current of D2
+* very wide and short, because VSG(D2) + VSD(D4) must leave 0.12 V of tail above vptat1 at ss, 1.4 V, 0 C
+XD1 m1 vin s1 s1 sky130_fd_pr__pfet_01v8 w=140 l=0.35 ad=40.6 as=40.6 pd=280.6 ps=280.6
+XD2 out fb s2 s2 sky130_fd_pr__pfet_01v8 w=140 l=0.35 ad=40.6 as=40.6 pd=280.6 ps=280.6
+
+* cross-coupled pairs
+* L sets VSD(D4) = VSG(D4) - VGS(D6), which falls by 40 mV from ss 0 C to ff 70 C, so it sits near 0.14 V at ff 70 C
+XD3 s1 g3 tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.55 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD4 s2 g4 tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.55 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* seven units against one give the third log term and lift vptat1 for the second stage
+XD5A vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD5B vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD5C vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD5D vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD5E vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD5F vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD5G vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* one unit, wide and short for a low VGS that keeps the M4 cascode out of triode at ff 70 C
+XD6 vdd s2 g4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* mirror, four units to one
+* L=20 units run at the bias unit's current density, so the low-voltage cascode keeps 0.15 V on them
+XM1A m1x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1B m1x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1C m1x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1D m1x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM2 m2x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascodes at the units' density and current
+XC1 m1 nc m1x vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XC2 out nc m2x vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* D5 and D6 bias
+* one bias unit each on ng, never copied from M1, so the stage has no zero-current state
+XM3 m3x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4 m4x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascodes at the unit's size
+XC3 g3 nc m3x vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC4 g4 nc m4x vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends varve_pstage
