@@ -5,6 +5,7 @@ Vdd vdd 0 {vdd}
 
 * bias, stand-in until varve_bias and varve_startup land
 * swap this group for: Xbias vdd 0 vctat pg pc ng nc ... varve_bias, and its varve_startup
+* Iu is 2 nA at 27 C and rises as the square root of T, and vctat comes from an nfet_01v8 diode at Iu (0.35 V at tt, 27 C)
 .subckt standin_bias vdd vss vctat pg pc ng nc
 Bpg pg vss i={2n*sqrt((temper+273.15)/300.15)}*min(1,max(0,v(vdd,vss)))
 Xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -32,6 +33,8 @@ Rt4 t4 0 1k
 Rt5 t5 vdd 1k
 
 .include $ROOT/spice/varve_nstage.spice
+
+* The 1e12 H inductor keeps each broken loop closed at DC and open in the AC run, and the 1 F capacitor injects at fb.
 
 * copy 1: stage 1 loop broken between out and fb
 Xbias1 vdd 0 vctat1 pg1 pc1 ng1 nc1 standin_bias
