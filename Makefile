@@ -23,7 +23,7 @@ build/logic/varve_ctrl.spice: build/logic/varve_ctrl.json scripts/ctrl_spice.py
 
 # The trim units are typed out by a script; a stale copy fails the build.
 trim:
-	$(PYTHON) scripts/make_trim.py --check spice/varve_trim.spice
+	$(PYTHON) scripts/make_trim.py --check
 
 test:
 	$(PYTHON) -m pytest -q tests

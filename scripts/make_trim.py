@@ -61,7 +61,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     root = Path(__file__).resolve().parent.parent
     parser.add_argument("--out", type=Path, default=root / "spice" / "varve_trim.spice")
+    parser.add_argument("--check", action="store_true", help="fail if the file differs from what would be written")
     args = parser.parse_args()
+    if args.check:
+        if not args.out.exists() or args.out.read_text() != netlist():
+            raise SystemExit(f"{args.out} is not what scripts/make_trim.py writes; rerun it")
+        return
     args.out.write_text(netlist())
 
 
