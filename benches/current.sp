@@ -26,14 +26,23 @@ xtop vdd 0 vref test_out trim0 trim1 trim2 trim3 trim4 trim5 probe_sel0 probe_se
 ctester test_out 0 100p
 rtester test_out 0 1meg
 
-.save v(vref) i(vsupply)
+* A second core with no test path, on its own supply, shows the shift that
+* the attached test path causes in VREF while it is off.
+vsupply_quiet supply_quiet 0 pwl(0 0 10u {vdd})
+rsupply_quiet supply_quiet vdd_quiet 1
+xquiet vdd_quiet 0 vref_quiet vctat_quiet vptat1_quiet pin_low pin_low pin_low pin_low pin_low trim_high varve_core
+
+.save v(vref) v(vref_quiet) i(vsupply)
 .control
 set num_threads=1
 tran 1u 10m 0 20u
 meas tran supply_a avg i(vsupply) from=8m to=10m
 meas tran vref_v find v(vref) at=10m
+meas tran vref_quiet_v find v(vref_quiet) at=10m
+let path_shift_uv = (vref_v - vref_quiet_v) * 1e6
 let supply_na = -supply_a * 1e9
 echo "supply_na = $&supply_na"
 echo "vref_v = $&vref_v"
+echo "path_shift_uv = $&path_shift_uv"
 .endc
 .end

@@ -5,20 +5,9 @@
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Btk tk 0 v=temper+273.15
 
-* bias, stand-in until varve_bias and varve_startup land
-* swap this group for: Xbias vdd 0 vctat pg pc ng nc ... varve_bias, and its varve_startup
-* Iu is 2 nA at 27 C and rises as the square root of T, and vctat comes from an nfet_01v8 diode at Iu (0.35 V at tt, 27 C)
-.subckt standin_bias vdd vss vctat pg pc ng nc
-Bpg pg vss i={2n*sqrt((temper+273.15)/300.15)}*min(1,max(0,v(vdd,vss)))
-Xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bng vdd ng i={2n*sqrt((temper+273.15)/300.15)}*min(1,max(0,v(vdd,vss)))
-Xng ng ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vpc pg pc 0.2
-Vnc nc ng 0.2
-Bct vdd vctat i={2n*sqrt((temper+273.15)/300.15)}*min(1,max(0,v(vdd,vss)))
-Xct vctat vctat vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends standin_bias
-Xbias vdd 0 vctat pg pc ng nc standin_bias
+* bias loop and start-up, loop closed as in varve_core
+Xbias vdd 0 vctat vctat pg pc ng nc varve_bias
+Xstart vdd 0 vctat pg varve_startup
 
 * trim code, logic levels through the control block's output resistance
 Vb0 b0 0 0
@@ -46,13 +35,11 @@ Rt5 t5d t5 1k
 XS1 vdd 0 vctat vptat1 vptat1 pg ng nc varve_pstage
 XS2 vdd 0 vptat1 vref vref pg pc ng t0 t1 t2 t3 t4 t5 varve_nstage
 
-* loads: the vref MIM and one off mux gate on each probed node, stand-in until varve_mux lands
+* loads: the vref MIM and the test path, off
 XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XGN1 vptat1 0 muxout 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGP1 vptat1 vdd muxout vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGN2 vref 0 muxout 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGP2 vref vdd muxout vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cmux muxout 0 1p
+XM vdd 0 vref vctat vptat1 muxout 0 vdd 0 vdd 0 vdd varve_mux
+XF vdd 0 muxout pin pin 0 vdd varve_buffer
+
 
 .control
 set num_threads=1
@@ -73,7 +60,7 @@ foreach c 0 32 63
   let vt4 = 4*8.617e-5*tk[n]
 
   * every saturated device of both stages, VDS (or VSD) at the end of the run
-  let m = vector(34)
+  let m = vector(35)
   let m[0] = vdd[n] - xs1.tail[n]
   let m[1] = xs1.tail[n] - xs1.s1[n]
   let m[2] = xs1.tail[n] - xs1.s2[n]
@@ -92,7 +79,8 @@ foreach c 0 32 63
   let m[15] = xs2.tail[n]
   let m[16] = xs2.s1[n] - xs2.tail[n]
   let m[17] = xs2.s2[n] - xs2.tail[n]
-  let m[18] = xs2.m1[n] - xs2.s1[n]
+  let m[18] = xs2.d1[n] - xs2.s1[n]
+  let m[34] = xs2.m1[n] - xs2.d1[n]
   let m[19] = vref[n] - xs2.s2[n]
   let m[20] = xs2.p5[n]
   let m[21] = xs2.p6[n]

@@ -3,26 +3,8 @@
 
 Vdd vdd 0 {vdd}
 
-* bias, stand-in until varve_bias and varve_startup land
-* swap this group for: Xbias vdd 0 vctat pg pc ng nc ... varve_bias, and its varve_startup
-* Iu is 2 nA at 27 C and rises as the square root of T, and vctat comes from an nfet_01v8 diode at Iu (0.35 V at tt, 27 C)
-.subckt standin_bias vdd vss vctat pg pc ng nc
-Bpg pg vss i={2n*sqrt((temper+273.15)/300.15)}*min(1,max(0,v(vdd,vss)))
-Xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Bng vdd ng i={2n*sqrt((temper+273.15)/300.15)}*min(1,max(0,v(vdd,vss)))
-Xng ng ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Vpc pg pc 0.2
-Vnc nc ng 0.2
-Bct vdd vctat i={2n*sqrt((temper+273.15)/300.15)}*min(1,max(0,v(vdd,vss)))
-Xct vctat vctat vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-.ends standin_bias
-
-* off mux gate on a probed node, stand-in until varve_mux lands
-.subckt standin_muxgate vdd vss node
-XGN node vss muxout vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGP node vdd muxout vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cmux muxout vss 1p
-.ends standin_muxgate
+* test path off on the probed nodes: every select low, follower disabled
+Vsel_high sel_high 0 {vdd}
 
 * mid code 32, logic levels through the control block's output resistance
 Rt0 t0 0 1k
@@ -37,23 +19,25 @@ Rt5 t5 vdd 1k
 * The 1e12 H inductor keeps each broken loop closed at DC and open in the AC run, and the 1 F capacitor injects at fb.
 
 * copy 1: stage 1 loop broken between out and fb
-Xbias1 vdd 0 vctat1 pg1 pc1 ng1 nc1 standin_bias
+Xbias1 vdd 0 vctat1 vctat1 pg1 pc1 ng1 nc1 varve_bias
+Xstart1 vdd 0 vctat1 pg1 varve_startup
 XA1 vdd 0 vctat1 vptat1a fb1 pg1 ng1 nc1 varve_pstage
 XA2 vdd 0 vptat1a vrefa vrefa pg1 pc1 ng1 t0 t1 t2 t3 t4 t5 varve_nstage
 XCa vrefa 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XMa1 vdd 0 vptat1a standin_muxgate
-XMa2 vdd 0 vrefa standin_muxgate
+XMa vdd 0 vrefa vctat1 vptat1a muxa 0 sel_high 0 sel_high 0 sel_high varve_mux
+XFa vdd 0 muxa outa outa 0 sel_high varve_buffer
 Lbreak1 vptat1a fb1 1e12
 Cinj1 inj1 fb1 1
 Vinj1 inj1 0 dc 0 ac 1
 
 * copy 2: stage 2 loop broken between out and fb
-Xbias2 vdd 0 vctat2 pg2 pc2 ng2 nc2 standin_bias
+Xbias2 vdd 0 vctat2 vctat2 pg2 pc2 ng2 nc2 varve_bias
+Xstart2 vdd 0 vctat2 pg2 varve_startup
 XB1 vdd 0 vctat2 vptat1b vptat1b pg2 ng2 nc2 varve_pstage
 XB2 vdd 0 vptat1b vrefb fb2 pg2 pc2 ng2 t0 t1 t2 t3 t4 t5 varve_nstage
 XCb vrefb 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
-XMb1 vdd 0 vptat1b standin_muxgate
-XMb2 vdd 0 vrefb standin_muxgate
+XMb vdd 0 vrefb vctat2 vptat1b muxb 0 sel_high 0 sel_high 0 sel_high varve_mux
+XFb vdd 0 muxb outb outb 0 sel_high varve_buffer
 Lbreak2 vrefb fb2 1e12
 Cinj2 inj2 fb2 1
 Vinj2 inj2 0 dc 0 ac 1

@@ -29,16 +29,15 @@ rtester test_out 0 1meg
 
 * The final value is taken at 20 ms, four times the settling limit, and the
 * drift over the last 5 ms is printed to show that it is final.
-.save v(vref) @INJECT@ @LOOP@
+.save v(vref) @m.xtop.xcore.xstartup.xminject.msky130_fd_pr__pfet_01v8[id] @m.xtop.xcore.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
 .control
 set num_threads=1
-echo "temp_c = {temp}"
 tran 2u 20m 0 20u
 meas tran vref_5ms find v(vref) at=5.01m
 meas tran vref_final find v(vref) at=20m
 meas tran vref_15ms find v(vref) at=15m
-meas tran inject_a find @INJECT@ at=20m
-meas tran loop_a find @LOOP@ at=20m
+meas tran inject_a find @m.xtop.xcore.xstartup.xminject.msky130_fd_pr__pfet_01v8[id] at=20m
+meas tran loop_a find @m.xtop.xcore.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] at=20m
 let error_pct = abs(vref_5ms - vref_final) / vref_final * 100
 let drift_uv = abs(vref_final - vref_15ms) * 1e6
 let startup_share_pct = abs(inject_a) / abs(loop_a) * 100

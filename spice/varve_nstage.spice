@@ -7,17 +7,23 @@ XTA tail ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XTB tail ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * D1, eight trim units that are always on
-* the trim unit (23 um2 of gate), two fingers share the drain to halve the junction leakage on m1 at 70 C
-XD1A m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XD1B m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XD1C m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XD1D m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XD1E m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XD1F m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XD1G m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
-XD1H m1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+* the trim unit (23 um2 of gate), two fingers share the drain to halve the junction leakage on d1 at 70 C
+XD1A d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1B d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1C d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1D d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1E d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1F d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1G d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1H d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+* D1 cascode
+* Gate on p5, one VSG(D5) above s1, so the bank keeps about 0.15 to 0.23 V over corners
+* while m1 follows vdd. Without it the bank's drain carried the supply into vptat1 and vref
+* (25.6 dB at 100 Hz, psrr bench, tt). Gate on out was tried first and left the stage at zero current.
+XDC m1 p5 d1 vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
 * 63 switched units beside D1
-Xtrim vss vin m1 s1 t0 t1 t2 t3 t4 t5 varve_trim
+Xtrim vss vin d1 s1 t0 t1 t2 t3 t4 t5 varve_trim
 
 * D2, diode through fb
 * four trim units, the fine slope adjustment (one unit more or less moves the slope by about 0.03 mV/C)
@@ -51,12 +57,17 @@ XK3 g3 ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps
 XK4 g4 ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * mirror, one unit to four
-* bias units, so M1 and M2 sit at the pc bias they were designed for
-XM1 m1x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2A m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2B m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2C m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM2D m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2 x 1 um units at low density keep m1 high enough for the D1 cascode at 1.4 V, slow
+XM1A m1x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1B m1x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2A m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2B m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2C m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2D m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2E m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2F m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2G m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2H m2x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * four times the units' density, so M1 and M2 keep 0.15 V with the cascode body at vdd
 XC1 m1 pc m1x vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC2 out pc m2x vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -33,7 +33,8 @@ XM1C m1x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XM1D m1x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2 m2x m1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascodes at the units' density and current
-XC1 m1 nc m1x vss sky130_fd_pr__nfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* XC1 narrower than the units' density, for 20 mV more VDS on itself at ff, 70 C (headroom bench)
+XC1 m1 nc m1x vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC2 out nc m2x vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * D5 and D6 bias
