@@ -3,6 +3,7 @@
 .include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
+.option gmin=1e-15
 
 vsupply supply 0 dc {vdd}
 rsupply supply vdd 1
@@ -25,8 +26,16 @@ rtester test_out 0 1meg
 .control
 set num_threads=1
 dc vsupply 1.4 1.95 0.05
-meas dc vref_low find v(vref) at=1.4
-meas dc vref_high find v(vref) at=1.95
+* first and last points of the sweep: a find at the end value can fall just outside it
+let last = length(v(vref)) - 1
+let vref_low = v(vref)[0]
+let vref_high = v(vref)[last]
+let supply_low = v(supply)[0]
+let supply_high = v(supply)[last]
+if abs(supply_low - 1.4) > 1e-6 or abs(supply_high - 1.95) > 1e-6
+  echo "the sweep ran from $&supply_low to $&supply_high V, no figures"
+  quit 1
+end
 if vref_low < 0.5
   echo "VREF at 1.4 V is $&vref_low V, no figures"
   quit 1

@@ -3,6 +3,7 @@
 .include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
+.option gmin=1e-15
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1

@@ -52,15 +52,19 @@ let worst_mv = 0
 
 * run 1: probes 2, 0, 1, 2
 tran 2u 13m 0 20u
+let shift = v(vref) - v(vref_quiet)
 foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3
   let before_t = $event - 1e-6
   let after_t = $event + 0.999e-3
-  meas tran before find par('v(vref)-v(vref_quiet)') at=$&before_t
-  meas tran after find par('v(vref)-v(vref_quiet)') at=$&after_t
+  meas tran before find shift at=$&before_t
+  meas tran after find shift at=$&after_t
   let move_mv = abs(after - before) * 1e3
+  echo "event at $event s: VREF moved $&move_mv mV"
   if move_mv > worst_mv
     let worst_mv = move_mv
   end
+  * a measure that fails next time must not leave this one's value behind
+  unlet before after
 end
 
 * run 2: probes 0, 1, 2, 0
@@ -70,15 +74,19 @@ alterparam third = 2
 alterparam fourth = 0
 reset
 tran 2u 13m 0 20u
+let shift = v(vref) - v(vref_quiet)
 foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3
   let before_t = $event - 1e-6
   let after_t = $event + 0.999e-3
-  meas tran before find par('v(vref)-v(vref_quiet)') at=$&before_t
-  meas tran after find par('v(vref)-v(vref_quiet)') at=$&after_t
+  meas tran before find shift at=$&before_t
+  meas tran after find shift at=$&after_t
   let move_mv = abs(after - before) * 1e3
+  echo "event at $event s: VREF moved $&move_mv mV"
   if move_mv > worst_mv
     let worst_mv = move_mv
   end
+  * a measure that fails next time must not leave this one's value behind
+  unlet before after
 end
 
 * run 3: probes 1, 2, 0, 1
@@ -88,15 +96,19 @@ alterparam third = 0
 alterparam fourth = 1
 reset
 tran 2u 13m 0 20u
+let shift = v(vref) - v(vref_quiet)
 foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3
   let before_t = $event - 1e-6
   let after_t = $event + 0.999e-3
-  meas tran before find par('v(vref)-v(vref_quiet)') at=$&before_t
-  meas tran after find par('v(vref)-v(vref_quiet)') at=$&after_t
+  meas tran before find shift at=$&before_t
+  meas tran after find shift at=$&after_t
   let move_mv = abs(after - before) * 1e3
+  echo "event at $event s: VREF moved $&move_mv mV"
   if move_mv > worst_mv
     let worst_mv = move_mv
   end
+  * a measure that fails next time must not leave this one's value behind
+  unlet before after
 end
 
 echo "vref_move_mv = $&worst_mv"

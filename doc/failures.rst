@@ -1,0 +1,132 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix. Figures are
+from ngspice runs of the named bench at tt (1.8 V, 27 C) on the schematic unless a corner
+is named. Failures still open are listed in ``signoff/pending`` as well.
+
+Circuits
+--------
+
+Supply carried into VREF through the stage-2 D1 bank
+   *Seen:* PSRR at 100 Hz of 25.6 dB (``psrr`` bench, tt, 1.4 V), against a limit of 30 dB.
+   *Cause:* the drain of the D1 bank and of the trim units sat on the mirror node m1, which
+   follows the supply; their drain conductance fed the supply into VPTAT1's load and so into
+   VREF.
+   *Fix:* an nfet_01v8_lvt cascode (XDC) between m1 and the D1 bank with the trim drains,
+   its gate on p5 (one VSG of D5 above s1), so the bank keeps about 0.15 to 0.23 V of VDS
+   over the corners. PSRR at 100 Hz then read 52 to 60 dB over the three corners at 1.4 V.
+   Two other gate choices failed: the gate on VREF (out) left the stage at zero current, and
+   a gate on the bias line nc put the bank in triode.
+
+Narrow-width effect in W-ratioed pairs
+   *Seen:* current ratios off their width ratios where a pair was ratioed by width.
+   *Cause:* the kit's threshold moves with W at small widths, so a ratio of widths is not a
+   ratio of currents.
+   *Fix:* ratios are made of equal unit devices in parallel (separate instances, no m=).
+
+gmin leakage moved VREF
+   *Seen:* VREF at code 0 of 0.6787 V with ngspice's default gmin of 1e-12 S and 0.6707 V
+   with 1e-15 S; at code 32, 0.7265 V against 0.7191 V.
+   *Cause:* the stage nodes carry picoampere currents, so gmin's conductance is a load on
+   them.
+   *Fix:* every bench of the core and the trim search run with ``gmin=1e-15``. The line and
+   psrr benches first ran with the default and read VREF 7 mV high; they now set it too.
+
+Stage-2 upturn above 45 C
+   *Seen:* best-code box coefficient of 130 ppm/C (first trim search, tt) against the
+   stretch row's 60 ppm/C. The second stage's VGG2 rose 6.7 mV every 10 C up to 40 C and
+   then 7.0, 7.4, 8.9 and 12.7 mV.
+   *Cause:* not confirmed. The likely one is leakage that grows exponentially with
+   temperature against the nano-ampere bias of the second stage: the D1 bank and the 63
+   trim units hold hundreds of square micrometres of junction on d1 and s1.
+   *Fix:* none yet beyond the D1 fingers that share their drain, which halve the drain
+   junction. The row stays unmet and listed in ``signoff/pending``.
+
+Stage-1 cascode C1 out of saturation at fast
+   *Seen:* the ``headroom`` bench read XC1 of the first stage under its 4VT + 25 mV margin at
+   ff, 70 C.
+   *Cause:* at the units' density XC1 took too much of the VDS that M1 and C1 share.
+   *Fix:* XC1 is narrower than the units' density (W/L = 1/8), which gives it about 20 mV
+   more VDS at ff, 70 C.
+
+Stage-1 M4 cascode in triode at fast
+   *Seen:* the M4 cascode (XC4) of the first stage in triode at ff, 70 C.
+   *Cause:* VGS of D6 set g4 too low for XC4 and XM4 below it.
+   *Fix:* D6 is one wide, short unit (10/1) with a low VGS.
+
+No solution from W = 0.42 um at ss
+   *Seen:* the ``bias`` bench at slow found no operating point with the nc line's series
+   stack of W = 0.42 um, and the follower's reference stack as one 0.42/20 device gave NaN
+   at ss.
+   *Cause:* the kit's long-channel ss model of the narrowest devices, and its bins, which
+   stop at L = 20 um.
+   *Fix:* the nc stack uses W = 0.6 um; the follower's reference is five 0.42/16 devices in
+   series.
+
+Bias sink without a cascode
+   *Seen:* a sink current that moved 26 %/V with the supply.
+   *Cause:* the bare sink's drain followed vdd, and its output conductance moved the loop
+   current more than everything else.
+   *Fix:* the sink is cascoded.
+
+Bias loop that never started with nc fed from pg
+   *Seen:* the bias loop stayed at zero current after the supply ramp.
+   *Cause:* fed from pg, the nc line waited for MN1, whose cascode waited for nc.
+   *Fix:* nc's source copies the pc diode and not pg.
+
+MP2 short of room after MR
+   *Seen:* MP2 of the bias loop out of saturation once MR's drop was taken from it.
+   *Cause:* the MP2 cascode's VSG.
+   *Fix:* a wide cascode with a low VSG.
+
+Folding sources of the follower
+   *Seen:* the follower's first stage lost one side of its fold as the input pair steered
+   its tail.
+   *Cause:* each folding source must carry more than the whole tail, or its cascode branch
+   turns off when the pair steers all of the tail to that side.
+   *Fix:* three units on each folding source against two in the tail.
+
+Entry kick on the probed node
+   *Seen:* a kick of about +5 mV on the probed node when test mode was entered.
+   *Cause:* the input pair's drains x1 and x2 jumped when the enable rose and coupled
+   through the gate-drain overlap of XM1 onto inp and the probed node.
+   *Fix:* off clamps hold x1 and x2 at vdd as well as the bias lines, so the drains barely
+   move when the enable rises.
+
+Benches and tools
+-----------------
+
+ngspice alter of a vector parameter
+   *Seen:* ngspice rejected an ``alter`` that set several gate sources from one vector.
+   *Fix:* one ``alter`` per source, and later a swept code source with B-sources for the
+   six bits.
+
+Trim search run time
+   *Seen:* 12.5 minutes for one run of the first trim search (64 codes, 15 temperatures
+   each), too long for 51 runs in CI.
+   *Cause:* every DC point of the core costs a full operating point: Newton from the last
+   point never converges at gmin = 1e-15, and ngspice falls back to gmin stepping of about
+   2800 iterations a point. Raising the iteration limits made it slower.
+   *Fix:* the search sweeps all 64 codes at 27 C, end points at 0 and 70 C for nine codes,
+   and full temperature sweeps only at the predicted best code and its neighbours.
+
+False operating point with gmin stepping cut short
+   *Seen:* with ``gminsteps`` set, ngspice reported 'gmin stepping failed' and 'source
+   stepping failed' as warnings and went on with VREF of 0.2996 V and VPTAT1 below VCTAT.
+   *Cause:* the failed stepping leaves a point that is not a solution, and ngspice does not
+   stop.
+   *Fix:* the default stepping is kept, and the trim search fails any point whose nodes are
+   out of order (VCTAT < VPTAT1 < VREF, VREF above 0.45 V).
+
+Measure at the end of a sweep
+   *Seen:* ``line`` bench: 'measure vref_low: out of interval' at 1.4 V.
+   *Cause:* a ``find ... at=`` on the first point of a DC sweep can fall just outside it.
+   *Fix:* the bench reads the first and last points of the sweep and checks their supply
+   values.
+
+Measure of an expression in a control loop
+   *Seen:* ``testmode`` bench: 'no such vector as par(...)'.
+   *Cause:* ``par()`` is not read by ``meas`` in a control section.
+   *Fix:* the difference is made a vector with ``let`` first, and each measure is removed
+   after use so a later failed measure cannot reuse its value.
