@@ -104,19 +104,29 @@ where a case is not covered yet it is listed in ``signoff/pending``.
        needs, but its D2 side then has only 0.5 V of VSG, which asks for
        thousands of squares.
      - major
-     - see below
-     - ``headroom`` bench at slow
+     - Held for the plan and handled in sizing. The first stage's D1 and D2 are
+       140/0.35 pfet_01v8, so VSG(D2) + VSD(D4) leaves the tail its 0.12 V above
+       VPTAT1 at ss, 1.4 V, 0 C. The second stage takes the VPTAT1 that the first
+       stage gives, with an lvt D1 bank and short D3 and D4 whose VDS sits near
+       0.15 V.
+     - ``stage_headroom_low_supply`` and ``stage2_d3_vds`` rows, ``headroom``
+       bench at every corner
    * - R2
      - Entering test mode on VPTAT1 from a floating inp near 0 V shares about
        1 pF with VPTAT1 and leaves VREF 2 mV off after 1 ms.
      - major
-     - see below
-     - ``testmode`` bench: every probe entered from 0 V and from each other
-       probe's level
+     - Held, and still open. The follower input takes 0.042 pF of charge on entry
+       (``buffer_input_cap``), but VCTAT and VPTAT1 are slow nano-ampere nodes.
+       Entering on VPTAT1 from inp at 0.39 V moves VREF 1.04 mV after 1 ms, and
+       entering on VCTAT from inp at 0.83 V kicks VCTAT 28 mV, disturbs the bias
+       lines and moves VREF 2.1 mV (tt). Listed in ``signoff/pending``.
+     - ``testmode`` bench: every probe entered from inp after power-up and from
+       each other probe's level, worst move
    * - R3
      - No row reads VCTAT or VPTAT1 at the test pin, so swapped probes or a
        follower out of range at VCTAT pass every row.
      - major
      - The ``testpin`` bench selects all three probes in turn and reports the
-       worst error.
-     - ``testpin`` bench, every corner
+       worst error against the selected core node.
+     - ``testpin_each_probe`` row at every corner; the planted fault with swapped
+       mux gates fails it

@@ -1,22 +1,4 @@
-"""Trim search on the reference core: VREF at 27 C over all 64 codes, best code by the box method.
-
-Every DC point of the core costs a full operating point in ngspice (about 2800 Newton
-iterations of gmin stepping at gmin = 1e-15), so the search spends its points where they
-decide something:
-
-1. VREF at 27 C for all 64 codes: reversals and the smallest step.
-2. VREF at 0 and 70 C at codes 0, 1 and every ninth code (9, 18, ..., 63): the end-point
-   slope (V70 - V0) / 70 C, interpolated in code to predict where the slope crosses zero.
-3. Full sweeps of 15 temperatures (0 to 70 C in 5 C steps) at the predicted code and its
-   two neighbours; while the lowest box coefficient lies on the edge of the codes swept,
-   the next code outward is swept too. The best code is the swept code with the lowest
-   box coefficient.
-
-The slopes on each side of the best code (slope_below, slope_above) are end-point slopes
-from step 2 and 3, not least-squares fits. Each ngspice session includes the same header,
-so it draws the same mismatch; the second deck repeats code 32 at 27 C, and a difference
-from the first deck fails the run.
-"""
+"""Trim search over the 64 codes of the reference core."""
 import os
 import sys
 
@@ -65,6 +47,8 @@ def deck_head(header, netlist, root, vdd):
 
 def first_deck(header, netlist, root, vdd):
     """All codes at 27 C, then the slope codes at 0 and 70 C."""
+    # Every ngspice session includes the same header, so every deck of a run draws the
+    # same mismatch; read_check holds the sweep decks to the first one at code 32.
     lines = deck_head(header, netlist, root, vdd)
     lines += [
         f"option temp={ROOM}",
@@ -217,8 +201,11 @@ def analyse(sweeps, room, slopes):
     }
 
 
+# Every DC point of the core costs a full gmin-stepping operating point in ngspice (about
+# 2800 Newton iterations at gmin = 1e-15), so full 15-temperature sweeps are run only at
+# the code predicted from the end-point slopes, its two neighbours, and any code further
+# out while the lowest box coefficient lies on the edge of those swept.
 def search(run_sweeps, slopes):
-    """Sweep the predicted code and its neighbours, then walk outward while the best is on the edge."""
     sweeps = dict(run_sweeps(first_codes(predict_code(slopes))))
     while len(sweeps) < MAX_SWEEPS:
         code = next_code({c: box_tc_ppm(*sweeps[c]) for c in sweeps})
