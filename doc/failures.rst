@@ -106,10 +106,31 @@ Trim search run time
    *Seen:* 12.5 minutes for one run of the first trim search (64 codes, 15 temperatures
    each), too long for 51 runs in CI.
    *Cause:* every DC point of the core costs a full operating point: Newton from the last
-   point never converges at gmin = 1e-15, and ngspice falls back to gmin stepping of about
-   2800 iterations a point. Raising the iteration limits made it slower.
-   *Fix:* the search sweeps all 64 codes at 27 C, end points at 0 and 70 C for nine codes,
-   and full temperature sweeps only at the predicted best code and its neighbours.
+   point of a ``dc`` sweep never converges at gmin = 1e-15, and ngspice falls back to gmin
+   stepping of about 2800 iterations a point. This held for a 10 uV supply step, with itl2
+   raised to 5000, with other abstol, reltol, pivtol, rshunt and chgtol settings and after
+   a ``tran``. The bias block alone shows it, and breaking its loop (VCTAT to MNP to pc to
+   the nc stack) cures it; where in ngspice's sweep continuation it fails was not found.
+   A first fix swept all codes at 27 C and full temperature sweeps only near the predicted
+   best code: about 4 minutes a run.
+   *Fix:* the search solves operating points (``op``) started from ``.nodeset`` lines of
+   every node, taken with ``print all`` from the solution at code 32 of the nearest
+   temperature already solved: one ngspice session a temperature, from 27 C down to 0 C and
+   up to 70 C in 5 C steps, all 64 codes each. A session takes 2 to 12 s, the whole search
+   about 50 s (``trim`` bench, tt), and all 64 codes get all 15 temperatures. Nodesets from
+   27 C used at every temperature in one session fell back to gmin stepping at 41 of 960
+   points and reached a dead state at one; stepping 5 C a session fell back at none.
+
+Accuracy of VREF at the default reltol
+   *Seen:* operating points of the core from nodesets differed from gmin-stepped ones by up
+   to 0.36 mV in VREF at reltol = 1e-3.
+   *Cause:* the stage nodes are about 1e8 Ohm (1 pA into VPTAT1 moves VREF 199 uV), and at
+   reltol = 1e-3 Newton stops once a step is under about 0.7 mV.
+   *Fix:* the trim search runs at reltol = 1e-4 with itl1 = 2000: points then repeat to
+   tens of microvolts (code 32 at 40 C: 0.718367 V started from 35 C, 0.718329 V started
+   from 27 C). reltol = 1e-5 fell back to gmin stepping at 36 points of the 20 C session,
+   and reltol = 1e-6 did not converge. The benches that take VREF from a transient still
+   run at the default reltol; their VREF carries up to about 0.3 mV of this error.
 
 False operating point with gmin stepping cut short
    *Seen:* with ``gminsteps`` set, ngspice reported 'gmin stepping failed' and 'source

@@ -18,14 +18,13 @@ def curve(code, best):
 def synthetic(best):
     sweeps = {code: (TEMPS, curve(code, best)) for code in range(64)}
     room = [0.78 + 8e-6 * (code - best) * (27 - 35) + 0.4e-3 * code for code in range(64)]
-    slopes = {code: 8.0 * (code - best) for code in trim_search.SLOPE_CODES}
-    return sweeps, room, slopes
+    return sweeps, room
 
 
 @pytest.mark.parametrize("best", [12, 40])
 def test_best_code_and_slopes(best):
-    sweeps, room, slopes = synthetic(best)
-    figures = trim_search.analyse(sweeps, room, slopes)
+    sweeps, room = synthetic(best)
+    figures = trim_search.analyse(sweeps, room)
     assert figures["best_code"] == best
     assert figures["reversals"] == 0
     assert figures["slope_below_uv_per_c"] == pytest.approx(8 * best, rel=1e-6)
@@ -36,44 +35,32 @@ def test_best_code_and_slopes(best):
 
 
 def test_one_carry_reversal_is_counted():
-    sweeps, room, slopes = synthetic(16)
+    sweeps, room = synthetic(16)
     room[32] = room[31] - 50e-6
-    figures = trim_search.analyse(sweeps, room, slopes)
+    figures = trim_search.analyse(sweeps, room)
     assert figures["reversals"] == 1
     assert figures["min_step_code"] == 31
     assert figures["min_step_uv"] == pytest.approx(-50, abs=1e-6)
 
 
-def test_predicted_code_follows_the_zero_crossing():
-    slopes = {code: 8.0 * (code - 22.4) for code in trim_search.SLOPE_CODES}
-    assert trim_search.predict_code(slopes) == 22
-    # a swapped sign moves the crossing nowhere near: all rising slopes give code 0
-    assert trim_search.predict_code({code: -value for code, value in slopes.items()}) in (0, 63)
-    assert trim_search.predict_code({code: 5.0 + code for code in trim_search.SLOPE_CODES}) == 0
-    assert trim_search.predict_code({code: -5.0 - code for code in trim_search.SLOPE_CODES}) == 63
+def test_a_missing_code_fails():
+    sweeps, room = synthetic(16)
+    del sweeps[40]
+    with pytest.raises(SimulationError):
+        trim_search.analyse(sweeps, room)
 
 
-@pytest.mark.parametrize("predicted_offset", [-4, 4])
-def test_search_walks_to_the_best_code_from_either_side(predicted_offset):
-    best = 30
-    sweeps, _, _ = synthetic(best)
-    slopes = {code: 8.0 * (code - best - predicted_offset) for code in trim_search.SLOPE_CODES}
-    asked = []
-
-    def run_sweeps(codes):
-        asked.extend(codes)
-        return {code: sweeps[code] for code in codes}
-
-    found = trim_search.search(run_sweeps, slopes)
-    assert trim_search.best_code({c: trim_search.box_tc_ppm(*found[c]) for c in found}) == best
-    assert len(asked) == len(set(asked)) == abs(predicted_offset) + 3
+def test_chains_start_at_room_and_step_outward():
+    pairs = trim_search.chains()
+    assert [temp for temp, _ in pairs] == [25, 20, 15, 10, 5, 0] + list(range(30, 71, 5))
+    assert pairs[0] == (25, 27) and pairs[6] == (30, 27)
+    assert dict(pairs)[0] == 5 and dict(pairs)[70] == 65
+    assert sorted(temp for temp, _ in pairs) == trim_search.TEMPS
 
 
-def test_next_code_picks_the_lower_value_in_either_order():
-    assert trim_search.next_code({10: 5.0, 11: 7.0, 12: 9.0}) == 9
-    assert trim_search.next_code({10: 9.0, 11: 7.0, 12: 5.0}) == 13
-    assert trim_search.next_code({10: 9.0, 11: 5.0, 12: 7.0}) is None
-    assert trim_search.next_code({0: 5.0, 1: 7.0}) is None
+def test_session_order_holds_every_code_once_from_32():
+    order = trim_search.session_order()
+    assert order[0] == 32 and sorted(order) == list(range(64))
 
 
 def test_gate_levels_and_bit_expressions_follow_the_code():
@@ -115,16 +102,54 @@ def test_garbled_and_missing_output_fail(tmp_path):
         read_columns(str(empty), 3)
 
 
-def test_short_sweep_fails(tmp_path):
-    (tmp_path / "sweep3.txt").write_text("0 0.78 0.35 0.5\n5 0.78 0.34 0.5\n")
-    with pytest.raises(SimulationError):
-        trim_search.read_sweep(str(tmp_path), 3, 1.8)
+def write_session(path, temp, codes, vref=0.719):
+    path.write_text("".join(f"1.8 {code} {temp} {vref + 1e-4 * code:.9f} 0.336 0.512\n" for code in codes))
 
 
-def test_sessions_that_differ_fail(tmp_path):
-    room = [0.7 + 1e-4 * code for code in range(64)]
-    (tmp_path / "check.txt").write_text(f"32 {room[32]:.9f} 0.336 0.512\n")
-    trim_search.read_check(str(tmp_path), 1.8, room)
-    (tmp_path / "check.txt").write_text(f"32 {room[32] + 5e-6:.9f} 0.336 0.512\n")
+def test_session_file_is_read_by_code(tmp_path):
+    path = tmp_path / "s.txt"
+    write_session(path, 5, [32, 0, 1])
+    rows = trim_search.read_session(str(path), 5, [32, 0, 1], 1.8)
+    assert rows[0][0] == pytest.approx(0.719) and rows[32][0] == pytest.approx(0.7222)
+
+
+@pytest.mark.parametrize(
+    "temp, codes, asked",
+    [(5, [32, 0], [32, 0, 1]), (5, [0, 32], [32, 0]), (10, [32, 0], [32, 0])],
+    ids=["short", "codes swapped", "wrong temperature"],
+)
+def test_session_file_that_differs_from_the_deck_fails(tmp_path, temp, codes, asked):
+    path = tmp_path / "s.txt"
+    write_session(path, temp, codes)
     with pytest.raises(SimulationError):
-        trim_search.read_check(str(tmp_path), 1.8, room)
+        trim_search.read_session(str(path), 5, asked, 1.8)
+
+
+def test_dead_point_in_a_session_fails(tmp_path):
+    path = tmp_path / "s.txt"
+    path.write_text("1.8 32 5 0.00072 0.525 0.0025\n")
+    with pytest.raises(SimulationError):
+        trim_search.read_session(str(path), 5, [32], 1.8)
+
+
+def test_nodesets_leave_out_driven_and_internal_nodes(tmp_path):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text(
+        "bg0#branch = 0.0\ncode = 3.2e+01\nd5 = 1.8\ng5 = 1.8\ntnode = 27\nvdd = 1.8\n"
+        "vref = 7.19e-01\nxcore.xbias.nc = 4.1e-01\n"
+        "m.xcore.xbias.xmnc1.msky130_fd_pr__nfet_01v8#body = 0.0\n"
+    )
+    assert trim_search.read_nodesets(str(dump)) == [
+        ".nodeset v(vref)=0.719",
+        ".nodeset v(xcore.xbias.nc)=0.41",
+    ]
+
+
+@pytest.mark.parametrize("text", ["vref = 0.7x19\n", "vref 0.719\n", "xcore.nc = 0.4\n", ""])
+def test_garbled_or_empty_node_dump_fails(tmp_path, text):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text(text)
+    with pytest.raises(SimulationError):
+        trim_search.read_nodesets(str(dump))
+    with pytest.raises(SimulationError):
+        trim_search.read_nodesets(str(tmp_path / "absent.txt"))

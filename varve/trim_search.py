@@ -1,5 +1,11 @@
-"""Trim search over the 64 codes of the reference core."""
+"""Trim search over the 64 codes of the reference core.
+
+Every code is solved at 27 C and at the 15 temperatures from 0 to 70 C in steps of 5 C.
+The figures are the box coefficient at the best code, the end-point slopes at codes 0, 1,
+63 and the best one, and the reversals and smallest step of VREF over the codes at 27 C.
+"""
 import os
+import re
 import sys
 
 from varve.measure import box_tc_ppm, best_code, reversals, smallest_step
@@ -7,12 +13,18 @@ from varve.spicerun import SimulationError, read_columns, run_deck
 
 CODES = 64
 BITS = 6
-TEMP_START, TEMP_STOP, TEMP_STEP = 0, 70, 5
+TEMPS = list(range(0, 71, 5))
 ROOM = 27
-SLOPE_CODES = [0, 1] + list(range(9, 64, 9))  # end-point slopes at 0 and 70 C
-CHECK_CODE = 32
-CHECK_TOLERANCE_V = 1e-6  # same mismatch in both sessions: VREF must repeat to 1 uV
-MAX_SWEEPS = CODES  # bound on the outward walk, counted in sweeps
+ANCHOR_CODE = 32
+# Both sessions at 27 C solve code 32 in the same circuit from different starting points:
+# Newton stops within reltol (70 uV at 0.7 V), while another mismatch draw moves VREF by mV.
+ANCHOR_TOLERANCE_V = 100e-6
+# Newton from the last temperature's solution takes up to about 400 iterations a point at
+# 0 C; reltol = 1e-4 holds VREF to tens of microvolts on nodes of about 1e8 Ohm.
+OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000"
+# Nodes that the bench drives: the code, its bit decoders and gate pins, the temperature.
+DRIVEN = re.compile(r"(code|tnode|vdd|[dg][0-5])")
+COLUMNS = "v(code) v(tnode) v(vref) v(vctat) v(vptat1)"
 
 
 def gate_levels(code, vdd):
@@ -20,69 +32,73 @@ def gate_levels(code, vdd):
 
 
 def bit_expression(bit, vdd):
-    """B-source value that drives gate `bit` from the swept code on node `code`."""
+    """B-source value that drives gate `bit` from the code on node `code`."""
     whole = "floor(v(code)+0.5)"
     return f"{vdd}*(floor({whole}/{2 ** bit}) - 2*floor({whole}/{2 ** (bit + 1)}))"
 
 
-def deck_head(header, netlist, root, vdd):
+def session_order():
+    """Code 32 first, where the starting point was solved, then the others upward."""
+    return [ANCHOR_CODE] + [code for code in range(CODES) if code != ANCHOR_CODE]
+
+
+def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
+    """One ngspice session: operating points at one temperature for the given codes.
+
+    The session starts each point from `nodesets`, the solution at code 32 of the nearest
+    temperature already solved, and prints all of its node voltages at the first code into
+    `dump` for the next session.
+    """
     lines = [
-        "* varve_core trim search",
+        f"* varve_core trim search at {temp} C",
         f".include {header}",
         f".include {netlist}",
         f".include {root}/spice/varve_nstage.spice",
         f".include {root}/spice/varve_core.spice",
-        ".option gmin=1e-15",
+        OPTIONS,
         f"vsupply vdd 0 {vdd}",
         "vcode code 0 0",
+        "btemp tnode 0 v = temper",
         "xcore vdd 0 vref vctat vptat1 g0 g1 g2 g3 g4 g5 varve_core",
     ]
     # Each gate pin sits behind 10 kOhm, as a logic output would
     for bit in range(BITS):
         lines.append(f"bg{bit} d{bit} 0 v = {bit_expression(bit, vdd)}")
         lines.append(f"rg{bit} d{bit} g{bit} 10k")
-    lines += [".control", "set wr_singlescale"]
-    return lines
-
-
-def first_deck(header, netlist, root, vdd):
-    """All codes at 27 C, then the slope codes at 0 and 70 C."""
-    # Every ngspice session includes the same header, so every deck of a run draws the
-    # same mismatch; read_check holds the sweep decks to the first one at code 32.
-    lines = deck_head(header, netlist, root, vdd)
-    lines += [
-        f"option temp={ROOM}",
-        f"dc vcode 0 {CODES - 1} 1",
-        "wrdata room.txt v(vref) v(vctat) v(vptat1)",
-    ]
-    for code in SLOPE_CODES:
-        lines += [
-            f"alter vcode dc = {code}",
-            f"dc temp {TEMP_START} {TEMP_STOP} {TEMP_STOP - TEMP_START}",
-            f"wrdata ends{code}.txt v(vref) v(vctat) v(vptat1)",
-        ]
+    lines += list(nodesets)
+    lines += [".control", "set wr_singlescale", "set appendwrite", f"option temp={temp}"]
+    for index, code in enumerate(codes):
+        lines += [f"alter vcode dc = {code}", "op"]
+        if index == 0 and dump:
+            lines.append(f"print all > {dump}")
+        lines.append(f"wrdata {data} {COLUMNS}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def sweep_deck(header, netlist, root, vdd, codes):
-    """Full temperature sweeps at the given codes, and code 32 at 27 C as a check."""
-    lines = deck_head(header, netlist, root, vdd)
-    for code in codes:
-        lines += [
-            f"alter vcode dc = {code}",
-            f"dc temp {TEMP_START} {TEMP_STOP} {TEMP_STEP}",
-            f"wrdata sweep{code}.txt v(vref) v(vctat) v(vptat1)",
-        ]
-    lines += [
-        f"option temp={ROOM}",
-        f"dc vcode {CHECK_CODE} {CHECK_CODE} 1",
-        "wrdata check.txt v(vref) v(vctat) v(vptat1)",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
+def read_nodesets(path):
+    """`.nodeset` lines from a `print all` dump, leaving out driven and device-internal nodes."""
+    if not os.path.exists(path):
+        raise SimulationError(f"{path} was not written")
+    lines = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            name, equals, value = line.partition("=")
+            name = name.strip()
+            try:
+                volts = float(value)
+            except ValueError:
+                raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}") from None
+            if not equals or not name:
+                raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}")
+            if "#" in name or DRIVEN.fullmatch(name):
+                continue
+            lines.append(f".nodeset v({name})={volts:.10g}")
+    if not any(line.startswith(".nodeset v(vref)=") for line in lines):
+        raise SimulationError(f"{path} holds no voltage of vref")
+    return lines
 
 
 def check_level(label, row, vdd):
@@ -95,22 +111,22 @@ def check_level(label, row, vdd):
         )
 
 
-def _wrdata_rows(folder, name, count, vdd):
-    # wrdata with one scale column: scale, vref, vctat, vptat1
-    rows = read_columns(os.path.join(folder, name), 4)
-    if len(rows) != count:
-        raise SimulationError(f"{name}: {len(rows)} points, expected {count}")
-    for row in rows:
-        check_level(f"{name} at {row[0]:g}", row[1:], vdd)
-    return rows
+def read_session(path, temp, codes, vdd):
+    """VREF, VCTAT and VPTAT1 by code from one session's wrdata file.
 
-
-def read_room(folder, vdd):
-    rows = _wrdata_rows(folder, "room.txt", CODES, vdd)
-    for code, row in enumerate(rows):
-        if round(row[0]) != code:
-            raise SimulationError(f"room.txt: row {code} holds code {row[0]:g}")
-    return [row[1] for row in rows]
+    Each row holds the op scale, the code, the temperature and the three nodes; the rows
+    must hold the codes asked for, in order, at the session's temperature.
+    """
+    rows = read_columns(path, 6)
+    if len(rows) != len(codes):
+        raise SimulationError(f"{path}: {len(rows)} points, expected {len(codes)}")
+    result = {}
+    for code, row in zip(codes, rows):
+        if abs(row[1] - code) > 1e-6 or abs(row[2] - temp) > 1e-6:
+            raise SimulationError(f"{path}: code {row[1]:g} at {row[2]:g} C, expected {code} at {temp} C")
+        check_level(f"{path}, code {code}", row[3:], vdd)
+        result[code] = row[3:]
+    return result
 
 
 def end_slope(temps, volts):
@@ -118,73 +134,13 @@ def end_slope(temps, volts):
     return (volts[-1] - volts[0]) / (temps[-1] - temps[0]) * 1e6
 
 
-def read_ends(folder, vdd):
-    """End-point slopes in uV/C at the slope codes."""
-    slopes = {}
-    for code in SLOPE_CODES:
-        low, high = _wrdata_rows(folder, f"ends{code}.txt", 2, vdd)
-        if abs(low[0] - TEMP_START) > 1e-6 or abs(high[0] - TEMP_STOP) > 1e-6:
-            raise SimulationError(f"ends{code}.txt does not hold {TEMP_START} and {TEMP_STOP} C")
-        slopes[code] = end_slope([low[0], high[0]], [low[1], high[1]])
-    return slopes
-
-
-def read_sweep(folder, code, vdd):
-    expected = (TEMP_STOP - TEMP_START) // TEMP_STEP + 1
-    rows = _wrdata_rows(folder, f"sweep{code}.txt", expected, vdd)
-    temps = [row[0] for row in rows]
-    if abs(temps[0] - TEMP_START) > 1e-6 or abs(temps[-1] - TEMP_STOP) > 1e-6:
-        raise SimulationError(f"sweep{code}.txt runs from {temps[0]:g} to {temps[-1]:g} C")
-    return temps, [row[1] for row in rows]
-
-
-def read_check(folder, vdd, room):
-    rows = _wrdata_rows(folder, "check.txt", 1, vdd)
-    if abs(rows[0][1] - room[CHECK_CODE]) > CHECK_TOLERANCE_V:
-        raise SimulationError(
-            f"code {CHECK_CODE} at 27 C gave {rows[0][1]:.7f} V in the sweep deck and "
-            f"{room[CHECK_CODE]:.7f} V in the first deck: the sessions differ"
-        )
-
-
-def predict_code(slopes):
-    """Code where the interpolated end-point slope first crosses zero, clamped to the range."""
-    codes = sorted(slopes)
-    if slopes[codes[0]] >= 0:
-        return codes[0]
-    if slopes[codes[-1]] <= 0:
-        return CODES - 1
-    for low, high in zip(codes, codes[1:]):
-        if slopes[low] < 0 <= slopes[high]:
-            fraction = -slopes[low] / (slopes[high] - slopes[low])
-            return int(round(low + fraction * (high - low)))
-    raise SimulationError(f"end-point slopes do not cross zero: {slopes}")
-
-
-def first_codes(predicted):
-    return sorted({max(0, min(CODES - 1, predicted + step)) for step in (-1, 0, 1)})
-
-
-def next_code(tcs):
-    """The next code outward while the best lies on the edge of those swept, else None."""
-    best = best_code(tcs)
-    low, high = min(tcs), max(tcs)
-    if best == low and low > 0:
-        return low - 1
-    if best == high and high < CODES - 1:
-        return high + 1
-    return None
-
-
-def analyse(sweeps, room, slopes):
-    """Figures from the swept codes, VREF at 27 C for all codes, and end-point slopes."""
+def analyse(sweeps, room):
+    """Figures from VREF against temperature at every code, and VREF at 27 C by code."""
+    if sorted(sweeps) != list(range(CODES)) or len(room) != CODES:
+        raise SimulationError("the search needs every code at every temperature")
     tcs = {code: box_tc_ppm(*sweeps[code]) for code in sweeps}
+    ends = {code: end_slope(*sweeps[code]) for code in sweeps}
     best = best_code(tcs)
-    ends = dict(slopes)
-    ends.update({code: end_slope(*sweeps[code]) for code in sweeps})
-    for needed in (0, 1, CODES - 1):
-        if needed not in ends:
-            raise SimulationError(f"no end-point slope at code {needed}")
     step, step_code = smallest_step(room)
     return {
         "tc_ppm": tcs[best],
@@ -197,43 +153,56 @@ def analyse(sweeps, room, slopes):
         "min_step_code": step_code,
         "vref_best_v": room[best],
         "vref_mid_v": room[CODES // 2],
-        "codes_swept": len(sweeps),
     }
 
 
-# Every DC point of the core costs a full gmin-stepping operating point in ngspice (about
-# 2800 Newton iterations at gmin = 1e-15), so full 15-temperature sweeps are run only at
-# the code predicted from the end-point slopes, its two neighbours, and any code further
-# out while the lowest box coefficient lies on the edge of those swept.
-def search(run_sweeps, slopes):
-    sweeps = dict(run_sweeps(first_codes(predict_code(slopes))))
-    while len(sweeps) < MAX_SWEEPS:
-        code = next_code({c: box_tc_ppm(*sweeps[c]) for c in sweeps})
-        if code is None:
-            return sweeps
-        sweeps.update(run_sweeps([code]))
-    raise SimulationError(f"no interior best code after {MAX_SWEEPS} sweeps")
+def chains():
+    """Temperatures in the order solved, each with the one whose solution starts it."""
+    below = [temp for temp in TEMPS if temp < ROOM][::-1]
+    above = [temp for temp in TEMPS if temp > ROOM]
+    pairs = []
+    for chain in (below, above):
+        previous = ROOM
+        for temp in chain:
+            pairs.append((temp, previous))
+            previous = temp
+    return pairs
 
 
+# A DC sweep of the core falls back to gmin stepping at every point (about 2800 Newton
+# iterations), so each point is an operating point started from the solution at the
+# nearest temperature already solved, one ngspice session a temperature.
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = os.getcwd()
-    run_deck(folder, "trim_codes", first_deck(header, netlist, root, vdd))
-    room = read_room(folder, vdd)
-    slopes = read_ends(folder, vdd)
-    rounds = []
 
-    def run_sweeps(codes):
-        name = f"trim_sweep{len(rounds)}"
-        rounds.append(codes)
-        run_deck(folder, name, sweep_deck(header, netlist, root, vdd, codes))
-        read_check(folder, vdd, room)
-        return {code: read_sweep(folder, code, vdd) for code in codes}
+    def session(name, temp, codes, start=None, dump=True):
+        nodesets = read_nodesets(os.path.join(folder, f"nodes{start}.txt")) if start is not None else ()
+        data = f"{name}.txt"
+        dump_name = f"nodes{temp}.txt" if dump else None
+        # wrdata appends, so nothing of an earlier run may stay in the folder
+        for old in (data, dump_name):
+            if old and os.path.exists(os.path.join(folder, old)):
+                os.remove(os.path.join(folder, old))
+        run_deck(folder, name, deck(header, netlist, root, vdd, temp, codes, data, nodesets, dump_name))
+        return read_session(os.path.join(folder, data), temp, codes, vdd)
 
-    sweeps = search(run_sweeps, slopes)
-    figures = analyse(sweeps, room, slopes)
+    # From no starting point: ngspice's gmin stepping finds the working point at code 32
+    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE])[ANCHOR_CODE][0]
+    room_rows = session("trim_room", ROOM, session_order(), start=ROOM, dump=False)
+    if abs(room_rows[ANCHOR_CODE][0] - anchor) > ANCHOR_TOLERANCE_V:
+        raise SimulationError(
+            f"code {ANCHOR_CODE} at {ROOM} C gave {anchor:.7f} V from gmin stepping and "
+            f"{room_rows[ANCHOR_CODE][0]:.7f} V from its nodesets: the sessions differ"
+        )
+    room = [room_rows[code][0] for code in range(CODES)]
+    by_temp = {}
+    for temp, start in chains():
+        by_temp[temp] = session(f"trim_{temp}c", temp, session_order(), start=start)
+    sweeps = {code: (TEMPS, [by_temp[temp][code][0] for temp in TEMPS]) for code in range(CODES)}
+    figures = analyse(sweeps, room)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
