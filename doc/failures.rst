@@ -94,6 +94,33 @@ Entry kick on the probed node
    *Fix:* off clamps hold x1 and x2 at vdd as well as the bias lines, so the drains barely
    move when the enable rises.
 
+VREF move on entering test mode
+   *Seen:* ``testmode`` bench (tt) worst move of 2.11 mV 1 ms after an entry, against the
+   specification's 1 mV. The worst entry is on VCTAT with inp still at the VREF level from
+   the probe before. It kicks VCTAT by +28 mV, the bias lines follow, and VREF is still
+   2.1 mV off 1 ms later. The same move was read with ``reltol=1e-4``, so it is not a
+   numerical effect.
+   *Cause:* VCTAT (about 0.7 pF) and VPTAT1 (about 3.2 pF) are nano-ampere nodes that
+   recover over milliseconds, and an entry moves up to about 20 fC onto them. On VPTAT1 a
+   femtocoulomb costs roughly 0.08 mV of VREF at 1 ms. Three charges add up: inp's own
+   (about 50 fF with the probe wire, times its step from the level it was left at), the
+   channel of the mux nMOS as its gate rises (about +4.5 fC), and the buffer's enable, whose
+   tail falls from about 0.7 V and pulls inp down (about -5.5 fC). The two last were
+   split by a run with the buffer never enabled.
+   *Tried:* first, an ideal capacitor on VCTAT: 1.68 mV with 5 pF and 0.46 mV with 20 pF
+   (``testmode`` bench, tt). Not adopted, because 20 pF of cap_mim_m3_1 is twice the output
+   capacitor's area and the settle row was not rerun with it. Second, single entries from
+   inp held by an ideal switch until the entry, in ngspice decks kept outside the project
+   (tt): with inp held at VCTAT the move was 0.33 mV on VCTAT, under 0.01 mV on VREF and
+   1.35 mV on VPTAT1; held at VCTAT + 77 mV, 0.09 mV on VCTAT and 0.93 mV on VPTAT1; the
+   same with the input pair halved to 20/0.35 and 5 fF of probe wire, 0.20 mV on VCTAT,
+   under 0.01 mV on VREF and 0.29 mV on VPTAT1.
+   *Fix:* not built. The second attempt points to a keeper that holds inp near
+   VCTAT + 80 mV while the buffer is off, from a diode fed by a copy of the loop current,
+   with the half-width pair and the mux placed at the buffer. That needs the pg line out
+   of varve_core and a new always-on branch of about 2 nA, an architecture change that
+   goes through review first. The row stays unmet and listed in ``signoff/pending``.
+
 Benches and tools
 -----------------
 
@@ -120,6 +147,24 @@ Trim search run time
    about 50 s (``trim`` bench, tt), and all 64 codes get all 15 temperatures. Nodesets from
    27 C used at every temperature in one session fell back to gmin stepping at 41 of 960
    points and reached a dead state at one; stepping 5 C a session fell back at none.
+
+Trim search at slow
+   *Seen:* at ss the sessions of the trim search took 4 to 5 minutes each, about 75 minutes
+   a run, because 29 of the 64 codes in each fell back to gmin stepping.
+   *Cause:* the nodesets from code 32 held the node between the 32-unit segment and its
+   switch at its on level, while codes 1 to 31 have that switch off. Leaving the segment
+   nodes out cured those codes but left code 32 at 0 C in the dead state, after gmin and
+   source stepping had both failed.
+   *Fix:* each temperature runs in two sessions, codes 32 to 63 started from the solution
+   at code 32 and codes 0 to 31 from the solution at code 0 of the temperature before. At
+   27 C the lower half starts from code 32's solution with the segment nodes left out.
+   A slow run then fell back at 23 points, all at 0 C, and took about 4 minutes beside
+   seven other runs; the 16 slow samples fell back at up to 82 points, again at 0 to 10 C.
+   Stepping 2.5 C instead of 5 C into 0 C, itl1 = 20000 and abstol of 1e-11 or 1e-10 did
+   not lower the count at 0 C. The ``ng_nomodcheck`` setting in the ``.spiceinit`` that
+   signoff writes is part of it: without it, a one-session deck at 20 C fell back nowhere,
+   but signoff's settings stand for every run. The tt run took 1 minute 52 s in a whole
+   ``signoff run``.
 
 Accuracy of VREF at the default reltol
    *Seen:* operating points of the core from nodesets differed from gmin-stepped ones by up

@@ -58,9 +58,10 @@ def test_chains_start_at_room_and_step_outward():
     assert sorted(temp for temp, _ in pairs) == trim_search.TEMPS
 
 
-def test_session_order_holds_every_code_once_from_32():
-    order = trim_search.session_order()
-    assert order[0] == 32 and sorted(order) == list(range(64))
+def test_halves_hold_every_code_once_and_start_at_32_and_0():
+    upper, lower = trim_search.HALVES["upper"], trim_search.HALVES["lower"]
+    assert upper[0] == 32 and lower[0] == 0 and sorted(upper + lower) == list(range(64))
+    assert all(code >> 5 for code in upper) and not any(code >> 5 for code in lower)
 
 
 def test_gate_levels_and_bit_expressions_follow_the_code():
@@ -132,17 +133,18 @@ def test_dead_point_in_a_session_fails(tmp_path):
         trim_search.read_session(str(path), 5, [32], 1.8)
 
 
-def test_nodesets_leave_out_driven_and_internal_nodes(tmp_path):
+def test_nodesets_leave_out_driven_internal_and_segment_nodes(tmp_path):
     dump = tmp_path / "nodes.txt"
     dump.write_text(
         "bg0#branch = 0.0\ncode = 3.2e+01\nd5 = 1.8\ng5 = 1.8\ntnode = 27\nvdd = 1.8\n"
-        "vref = 7.19e-01\nxcore.xbias.nc = 4.1e-01\n"
+        "vref = 7.19e-01\nxcore.xbias.nc = 4.1e-01\nxcore.xstage2.xtrim.seg5 = 2.1e-01\n"
         "m.xcore.xbias.xmnc1.msky130_fd_pr__nfet_01v8#body = 0.0\n"
     )
-    assert trim_search.read_nodesets(str(dump)) == [
+    assert trim_search.read_nodesets(str(dump), segments=False) == [
         ".nodeset v(vref)=0.719",
         ".nodeset v(xcore.xbias.nc)=0.41",
     ]
+    assert trim_search.read_nodesets(str(dump))[-1] == ".nodeset v(xcore.xstage2.xtrim.seg5)=0.21"
 
 
 @pytest.mark.parametrize("text", ["vref = 0.7x19\n", "vref 0.719\n", "xcore.nc = 0.4\n", ""])

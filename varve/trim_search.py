@@ -24,6 +24,13 @@ ANCHOR_TOLERANCE_V = 100e-6
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000"
 # Nodes that the bench drives: the code, its bit decoders and gate pins, the temperature.
 DRIVEN = re.compile(r"(code|tnode|vdd|[dg][0-5])")
+# The node between a trim segment and its switch sits near s1 with the switch on and near
+# the drain with it off. Started from code 32, the codes under 32 fell back to gmin
+# stepping at ss (about 9 s a point), and code 32 without these nodes fell to the dead
+# state at ss, 0 C. So the codes go in two halves by the top bit, and each half starts
+# from the solution at its own first code.
+SEGMENT = re.compile(r".*\.xtrim\.seg[0-5]")
+HALVES = {"upper": list(range(ANCHOR_CODE, CODES)), "lower": list(range(ANCHOR_CODE))}
 COLUMNS = "v(code) v(tnode) v(vref) v(vctat) v(vptat1)"
 
 
@@ -37,17 +44,12 @@ def bit_expression(bit, vdd):
     return f"{vdd}*(floor({whole}/{2 ** bit}) - 2*floor({whole}/{2 ** (bit + 1)}))"
 
 
-def session_order():
-    """Code 32 first, where the starting point was solved, then the others upward."""
-    return [ANCHOR_CODE] + [code for code in range(CODES) if code != ANCHOR_CODE]
-
-
 def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
     """One ngspice session: operating points at one temperature for the given codes.
 
-    The session starts each point from `nodesets`, the solution at code 32 of the nearest
-    temperature already solved, and prints all of its node voltages at the first code into
-    `dump` for the next session.
+    The session starts each point from `nodesets`, the solution at the first code of the
+    nearest temperature already solved, and prints all of its node voltages at the first
+    code into `dump` for the next session.
     """
     lines = [
         f"* varve_core trim search at {temp} C",
@@ -76,8 +78,8 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
     return "\n".join(lines)
 
 
-def read_nodesets(path):
-    """`.nodeset` lines from a `print all` dump, leaving out driven and device-internal nodes."""
+def read_nodesets(path, segments=True):
+    """`.nodeset` lines from a `print all` dump, without driven and device-internal nodes."""
     if not os.path.exists(path):
         raise SimulationError(f"{path} was not written")
     lines = []
@@ -93,7 +95,7 @@ def read_nodesets(path):
                 raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}") from None
             if not equals or not name:
                 raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}")
-            if "#" in name or DRIVEN.fullmatch(name):
+            if "#" in name or DRIVEN.fullmatch(name) or (not segments and SEGMENT.fullmatch(name)):
                 continue
             lines.append(f".nodeset v({name})={volts:.10g}")
     if not any(line.startswith(".nodeset v(vref)=") for line in lines):
@@ -171,36 +173,44 @@ def chains():
 
 # A DC sweep of the core falls back to gmin stepping at every point (about 2800 Newton
 # iterations), so each point is an operating point started from the solution at the
-# nearest temperature already solved, one ngspice session a temperature.
+# nearest temperature already solved, one ngspice session a temperature and half.
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = os.getcwd()
 
-    def session(name, temp, codes, start=None, dump=True):
-        nodesets = read_nodesets(os.path.join(folder, f"nodes{start}.txt")) if start is not None else ()
+    def session(name, temp, codes, start=None, segments=True, dump=None):
+        nodesets = read_nodesets(os.path.join(folder, start), segments) if start else ()
         data = f"{name}.txt"
-        dump_name = f"nodes{temp}.txt" if dump else None
         # wrdata appends, so nothing of an earlier run may stay in the folder
-        for old in (data, dump_name):
+        for old in (data, dump):
             if old and os.path.exists(os.path.join(folder, old)):
                 os.remove(os.path.join(folder, old))
-        run_deck(folder, name, deck(header, netlist, root, vdd, temp, codes, data, nodesets, dump_name))
+        run_deck(folder, name, deck(header, netlist, root, vdd, temp, codes, data, nodesets, dump))
         return read_session(os.path.join(folder, data), temp, codes, vdd)
 
     # From no starting point: ngspice's gmin stepping finds the working point at code 32
-    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE])[ANCHOR_CODE][0]
-    room_rows = session("trim_room", ROOM, session_order(), start=ROOM, dump=False)
-    if abs(room_rows[ANCHOR_CODE][0] - anchor) > ANCHOR_TOLERANCE_V:
+    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE], dump=f"nodes{ROOM}_upper.txt")
+    anchor = anchor[ANCHOR_CODE][0]
+    by_temp = {ROOM: session("trim_room_upper", ROOM, HALVES["upper"], start=f"nodes{ROOM}_upper.txt")}
+    if abs(by_temp[ROOM][ANCHOR_CODE][0] - anchor) > ANCHOR_TOLERANCE_V:
         raise SimulationError(
             f"code {ANCHOR_CODE} at {ROOM} C gave {anchor:.7f} V from gmin stepping and "
-            f"{room_rows[ANCHOR_CODE][0]:.7f} V from its nodesets: the sessions differ"
+            f"{by_temp[ROOM][ANCHOR_CODE][0]:.7f} V from its nodesets: the sessions differ"
         )
-    room = [room_rows[code][0] for code in range(CODES)]
-    by_temp = {}
+    by_temp[ROOM].update(
+        session("trim_room_lower", ROOM, HALVES["lower"], start=f"nodes{ROOM}_upper.txt",
+                segments=False, dump=f"nodes{ROOM}_lower.txt")
+    )
+    room = [by_temp[ROOM][code][0] for code in range(CODES)]
     for temp, start in chains():
-        by_temp[temp] = session(f"trim_{temp}c", temp, session_order(), start=start)
+        by_temp[temp] = {}
+        for half, codes in HALVES.items():
+            by_temp[temp].update(
+                session(f"trim_{temp}c_{half}", temp, codes, start=f"nodes{start}_{half}.txt",
+                        dump=f"nodes{temp}_{half}.txt")
+            )
     sweeps = {code: (TEMPS, [by_temp[temp][code][0] for temp in TEMPS]) for code in range(CODES)}
     figures = analyse(sweeps, room)
     for name, value in figures.items():

@@ -57,7 +57,38 @@ scripts/ctrl_spice.py writes the gate netlist as a SPICE subcircuit of kit cells
 
 ## Results
 
-RESULTS_TABLE
+Figures are from one `signoff run signoff/varve.toml` on 2026-12-25 (build/signoff/varve/report.json),
+all on the schematic: nothing is drawn or extracted yet. Each figure is the worst over the
+tt (1.8 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.95 V, 70 C) corners, and the
+mismatch rows over 16 fixed-seed samples at each corner.
+
+| Row | Limit | Worst figure | Where | Met |
+|---|---|---|---|---|
+| VREF of the whole circuit, mid code | 0.675 to 0.825 V at tt | 0.7193 V | tt | yes |
+| VREF of the whole circuit, mid code | 0.6 to 0.9 V | 0.7145 V (up to 0.7283 V) | fast | yes |
+| Supply current, test mode off | 100 nA | 28.57 nA | tt | yes |
+| TC at best code, box method, 0 to 70 C | 150 ppm/C | 163.9 ppm/C (tt 130.7, fast 106.2) | slow | no |
+| TC at best code, mismatch | 150 ppm/C | 224.8 ppm/C, 10 of 48 over | slow sample 7 | no |
+| TC after trim, stretch | 60 ppm/C at tt | 130.7 ppm/C | tt | no |
+| Reversals of VREF over the codes, with mismatch | 0 | 0 | every run | yes |
+| Best code inside 1 to 62 | 1 to 62 | 2 (tt 10, fast 19) | slow | yes |
+| Best code inside 1 to 62, mismatch | 1 to 62 | 0 or 63 in 16 of 48 | tt sample 5 | no |
+| PSRR at 100 Hz, 1.4 V | 30 dB | 51.3 dB | slow | yes |
+| PSRR at 1 MHz, 1.4 V, stretch | 40 dB | 66.3 dB | fast | yes |
+| Line regulation, 1.4 to 1.95 V | 4 %/V | 0.065 %/V | slow | yes |
+| Settling 5 ms after a 10 us supply ramp, 0 and 70 C | 1 % | 0.14 % | slow, 0 C | yes |
+| Start-up injection after settling | 1 % of the loop current | 1.0e-6 % | fast, 70 C | yes |
+| Test-pin error against VREF | 3 mV | 0.018 mV | fast | yes |
+| Test-pin error, each of the three probes | 3 mV | 0.018 mV | fast | yes |
+| VREF move 1 ms after a test-mode change | 1 mV | 2.57 mV (tt 2.12, fast 2.32) | slow | no |
+| Phase margin, first and second PTAT stage | 45 deg | 85.7 and 79.1 deg | fast | yes |
+| Phase margin, test buffer, 10 and 100 pF | 45 deg | 66.1 deg at 1.4 V | fast, 100 pF | yes |
+| Test path off, leakage out of a probed node | 10 pA | 0.25 pA (VCTAT) | fast | yes |
+| Model against transistors | 3 mV | no model yet | | no |
+| Logic bench, reset test, slack, routing | 0 | not built yet | | no |
+
+The project's own rows from the design review (headroom, bias loop, follower range and
+input charge, leakage) are all met; `signoff run` prints them with the rows above.
 
 ## Running it
 
@@ -65,7 +96,9 @@ The project needs ngspice, Yosys, GNU make, Python 3 with pytest, the sky130A ki
 `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
 specification from the testbenches in `signoff/varve.toml`. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending`.
+that failed is listed in `signoff/pending`. Only pytest comes from PyPI
+(`requirements.txt`). numpy and scipy join it with the production trim procedure, the first
+code that imports them.
 
 ```
 make sim      # whole circuit at typical: VREF, supply current and test-pin reading
@@ -78,11 +111,13 @@ environment under build/ and then runs it. CI_TIME_LINE
 ## Open items
 
 Every row that is not met yet and every part that is not built yet stands in
-`signoff/pending`, which `make check` prints at the end. The main ones now are the layout of
-the core with its extraction, the Verilog-A model, the production trim procedure, the logic's
-own testbench, reset test and OpenROAD flow, the datasheet, the test-mode step (VREF moves
-2.1 mV 1 ms after test mode is entered on VCTAT, against the specification's 1 mV) and the
-trimmed temperature coefficient at typical (130 ppm/C against the stretch goal of 60).
+`signoff/pending`, which `make check` prints at the end. The parts not built yet are the
+layout of the core with its extraction, the Verilog-A model, the production trim procedure,
+the logic's own testbench, reset test and OpenROAD flow, and the datasheet. The rows not met
+yet are the temperature coefficient at slow and over mismatch, the best code over mismatch,
+which reaches the ends of the trim range in 16 of 48 samples, and the test-mode step (VREF
+is still 2.1 to 2.6 mV off 1 ms after test mode is entered, against the specification's
+1 mV). The trimmed coefficient at typical is 130.7 ppm/C against the stretch goal of 60.
 
 Design failures met on the way are in doc/failures.rst, and the review of the plan with the
 run that covers each finding is in doc/design_review.rst.
