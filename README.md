@@ -106,7 +106,10 @@ make check    # what CI runs: build, unit tests, signoff run on signoff/varve.to
 ```
 
 `make check` is the test command. `.ci/run` installs what it needs into a virtual
-environment under build/ and then runs it. CI_TIME_LINE
+environment under build/ and then runs it. On a clean clone on 2026-12-25, `make check`
+took 1280 s (about 21 minutes) on 8 cores, as `.ci/run` prints at the end, and the pip
+install before it is not in that figure. The trim search is most of it, the slow samples
+above all.
 
 ## Open items
 
