@@ -117,9 +117,10 @@ where a case is not covered yet it is listed in ``signoff/pending``.
      - major
      - Held, and still open. The follower input takes 0.042 pF of charge on entry
        (``buffer_input_cap``), but VCTAT and VPTAT1 are slow nano-ampere nodes.
-       Entering on VPTAT1 from inp at 0.39 V moves VREF 1.04 mV after 1 ms, and
-       entering on VCTAT from inp left at the VREF level kicks VCTAT 28 mV,
-       disturbs the bias lines and moves VREF 2.1 mV (tt). Two attempts and the
+       Entering on VPTAT1 from inp held at VCTAT moves VREF 1.35 mV after 1 ms,
+       and entering on VCTAT from inp left at the VREF level kicks VCTAT 28 mV,
+       disturbs the bias lines and moves VREF 2.1 mV (single-entry decks, tt;
+       inp held by an ideal switch in the first). Two attempts and the
        keeper they point to are in ``doc/failures.rst``. Listed in
        ``signoff/pending``.
      - ``testmode`` bench: every probe entered from inp after power-up and from

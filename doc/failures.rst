@@ -96,9 +96,9 @@ Entry kick on the probed node
 
 VREF move on entering test mode
    *Seen:* ``testmode`` bench (tt) worst move of 2.11 mV 1 ms after an entry, against the
-   specification's 1 mV. The worst entry is on VCTAT with inp still at the VREF level from
-   the probe before. It kicks VCTAT by +28 mV, the bias lines follow, and VREF is still
-   2.1 mV off 1 ms later. The same move was read with ``reltol=1e-4``, so it is not a
+   specification's 1 mV. A deck with only that entry, on VCTAT with inp left at the VREF
+   level by the probe before, gives the same figure: VCTAT kicks by +28 mV, the bias lines
+   follow, and VREF is still 2.10 mV off 1 ms later. The same move was read with ``reltol=1e-4``, so it is not a
    numerical effect.
    *Cause:* VCTAT (about 0.7 pF) and VPTAT1 (about 3.2 pF) are nano-ampere nodes that
    recover over milliseconds, and an entry moves up to about 20 fC onto them. On VPTAT1 a
@@ -109,7 +109,7 @@ VREF move on entering test mode
    split by a run with the buffer never enabled.
    *Tried:* first, an ideal capacitor on VCTAT: 1.68 mV with 5 pF and 0.46 mV with 20 pF
    (``testmode`` bench, tt). Not adopted, because 20 pF of cap_mim_m3_1 is twice the output
-   capacitor's area and the settle row was not rerun with it. Second, single entries from
+   capacitor's area; no run was made with a kit capacitor. Second, single entries from
    inp held by an ideal switch until the entry, in ngspice decks kept outside the project
    (tt): with inp held at VCTAT the move was 0.33 mV on VCTAT, under 0.01 mV on VREF and
    1.35 mV on VPTAT1; held at VCTAT + 77 mV, 0.09 mV on VCTAT and 0.93 mV on VPTAT1; the
@@ -143,10 +143,11 @@ Trim search run time
    *Fix:* the search solves operating points (``op``) started from ``.nodeset`` lines of
    every node, taken with ``print all`` from the solution at code 32 of the nearest
    temperature already solved: one ngspice session a temperature, from 27 C down to 0 C and
-   up to 70 C in 5 C steps, all 64 codes each. A session takes 2 to 12 s, the whole search
-   about 50 s (``trim`` bench, tt), and all 64 codes get all 15 temperatures. Nodesets from
-   27 C used at every temperature in one session fell back to gmin stepping at 41 of 960
-   points and reached a dead state at one; stepping 5 C a session fell back at none.
+   up to 70 C in 5 C steps, all 64 codes each. At tt a session took 2 to 12 s, the whole
+   search about 50 s, and all 64 codes get all 15 temperatures. Nodesets from 27 C used at
+   every temperature in one session fell back to gmin stepping at 41 of 960 points and
+   reached a dead state at one; stepping 5 C a session fell back at none. The sessions were
+   later split in two by the top code bit (next entry).
 
 Trim search at slow
    *Seen:* at ss the sessions of the trim search took 4 to 5 minutes each, about 75 minutes

@@ -126,6 +126,15 @@ def test_session_file_that_differs_from_the_deck_fails(tmp_path, temp, codes, as
         trim_search.read_session(str(path), 5, asked, 1.8)
 
 
+def test_sessions_that_differ_at_the_anchor_fail():
+    trim_search.check_anchor(0.7193, 0.7193 + 60e-6)
+    trim_search.check_anchor(0.7193 + 60e-6, 0.7193)
+    with pytest.raises(SimulationError):
+        trim_search.check_anchor(0.7193, 0.7193 + 150e-6)
+    with pytest.raises(SimulationError):
+        trim_search.check_anchor(0.7193 + 150e-6, 0.7193)
+
+
 def test_dead_point_in_a_session_fails(tmp_path):
     path = tmp_path / "s.txt"
     path.write_text("1.8 32 5 0.00072 0.525 0.0025\n")

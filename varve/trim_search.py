@@ -19,8 +19,8 @@ ANCHOR_CODE = 32
 # Both sessions at 27 C solve code 32 in the same circuit from different starting points:
 # Newton stops within reltol (70 uV at 0.7 V), while another mismatch draw moves VREF by mV.
 ANCHOR_TOLERANCE_V = 100e-6
-# Newton from the last temperature's solution takes up to about 400 iterations a point at
-# 0 C; reltol = 1e-4 holds VREF to tens of microvolts on nodes of about 1e8 Ohm.
+# reltol = 1e-4 holds VREF to tens of microvolts on nodes of about 1e8 Ohm, and itl1 gives
+# Newton room before ngspice falls back to gmin stepping.
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000"
 # Nodes that the bench drives: the code, its bit decoders and gate pins, the temperature.
 DRIVEN = re.compile(r"(code|tnode|vdd|[dg][0-5])")
@@ -47,9 +47,8 @@ def bit_expression(bit, vdd):
 def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
     """One ngspice session: operating points at one temperature for the given codes.
 
-    The session starts each point from `nodesets`, the solution at the first code of the
-    nearest temperature already solved, and prints all of its node voltages at the first
-    code into `dump` for the next session.
+    The session starts each point from `nodesets`, a solution already found, and prints
+    all of its node voltages at the first code into `dump` for the next session.
     """
     lines = [
         f"* varve_core trim search at {temp} C",
@@ -79,7 +78,10 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
 
 
 def read_nodesets(path, segments=True):
-    """`.nodeset` lines from a `print all` dump, without driven and device-internal nodes."""
+    """`.nodeset` lines from a `print all` dump, without driven and device-internal nodes.
+
+    With `segments` false the trim segment nodes are left out as well.
+    """
     if not os.path.exists(path):
         raise SimulationError(f"{path} was not written")
     lines = []
@@ -110,6 +112,14 @@ def check_level(label, row, vdd):
         raise SimulationError(
             f"{label}: VREF {vref:.4f} V, VPTAT1 {vptat1:.4f} V, VCTAT {vctat:.4f} V "
             "is not a working point"
+        )
+
+
+def check_anchor(gmin_stepped, from_nodesets):
+    if abs(from_nodesets - gmin_stepped) > ANCHOR_TOLERANCE_V:
+        raise SimulationError(
+            f"code {ANCHOR_CODE} at {ROOM} C gave {gmin_stepped:.7f} V from gmin stepping and "
+            f"{from_nodesets:.7f} V from its nodesets: the sessions differ"
         )
 
 
@@ -192,13 +202,8 @@ def main():
 
     # From no starting point: ngspice's gmin stepping finds the working point at code 32
     anchor = session("trim_anchor", ROOM, [ANCHOR_CODE], dump=f"nodes{ROOM}_upper.txt")
-    anchor = anchor[ANCHOR_CODE][0]
     by_temp = {ROOM: session("trim_room_upper", ROOM, HALVES["upper"], start=f"nodes{ROOM}_upper.txt")}
-    if abs(by_temp[ROOM][ANCHOR_CODE][0] - anchor) > ANCHOR_TOLERANCE_V:
-        raise SimulationError(
-            f"code {ANCHOR_CODE} at {ROOM} C gave {anchor:.7f} V from gmin stepping and "
-            f"{by_temp[ROOM][ANCHOR_CODE][0]:.7f} V from its nodesets: the sessions differ"
-        )
+    check_anchor(anchor[ANCHOR_CODE][0], by_temp[ROOM][ANCHOR_CODE][0])
     by_temp[ROOM].update(
         session("trim_room_lower", ROOM, HALVES["lower"], start=f"nodes{ROOM}_upper.txt",
                 segments=False, dump=f"nodes{ROOM}_lower.txt")

@@ -1,9 +1,9 @@
 # varve-reference
 
 varve-reference is a nanowatt MOS-only voltage reference near 0.75 V for the always-on
-domain of a SKY130 power-management chip. It draws under 30 nA from a 1.4 to 1.95 V
-supply, works from 0 to 70 C, and is trimmed once by a production tester through a test
-mode that brings VREF, VCTAT or VPTAT1 out on a buffered test pin.
+domain of a SKY130 power-management chip. It runs from a 1.4 to 1.95 V supply over 0 to
+70 C, draws 28.6 nA at typical (results below), and is trimmed once by a production tester
+through a test mode that brings VREF, VCTAT or VPTAT1 out on a buffered test pin.
 
 VREF is the sum of three voltages. A self-biased nano-ampere current reference with a pMOS
 in triode as its resistor gives VCTAT across its diode-connected nMOS. Two cascaded
@@ -57,8 +57,9 @@ scripts/ctrl_spice.py writes the gate netlist as a SPICE subcircuit of kit cells
 
 ## Results
 
-Figures are from one `signoff run signoff/varve.toml` on 2026-12-25 (build/signoff/varve/report.json),
-all on the schematic: nothing is drawn or extracted yet. Each figure is the worst over the
+Figures are from the `signoff run signoff/varve.toml` that `.ci/run` made on a clean clone
+of commit c52220d on 2026-12-25 (its build/signoff/varve/report.json), all on the
+schematic: nothing is drawn or extracted yet. Each figure is the worst over the
 tt (1.8 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.95 V, 70 C) corners, and the
 mismatch rows over 16 fixed-seed samples at each corner.
 
