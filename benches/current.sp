@@ -30,7 +30,7 @@ rtester test_out 0 1meg
 * the attached test path causes in VREF while it is off.
 vsupply_quiet supply_quiet 0 pwl(0 0 10u {vdd})
 rsupply_quiet supply_quiet vdd_quiet 1
-xquiet vdd_quiet 0 vref_quiet vctat_quiet vptat1_quiet pin_low pin_low pin_low pin_low pin_low trim_high varve_core
+xquiet vdd_quiet 0 vref_quiet vctat_quiet vptat1_quiet pg_quiet pin_low pin_low pin_low pin_low pin_low trim_high varve_core
 
 .save v(vref) v(vref_quiet) i(vsupply)
 .control

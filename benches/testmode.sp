@@ -43,7 +43,7 @@ rtester test_out 0 1meg
 
 * A second core with no test path settles exactly as the first, so the
 * difference between the two holds only what the test path does to VREF.
-xquiet vdd 0 vref_quiet vctat_quiet vptat1_quiet trim0 trim1 trim2 trim3 trim4 trim5 varve_core
+xquiet vdd 0 vref_quiet vctat_quiet vptat1_quiet pg_quiet trim0 trim1 trim2 trim3 trim4 trim5 varve_core
 
 .save v(vref) v(vref_quiet)
 .control

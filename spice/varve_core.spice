@@ -1,5 +1,5 @@
 * varve_core: bias loop, start-up, both PTAT stages and the VREF capacitor
-.subckt varve_core vdd vss vref vctat vptat1 gate0 gate1 gate2 gate3 gate4 gate5
+.subckt varve_core vdd vss vref vctat vptat1 pg gate0 gate1 gate2 gate3 gate4 gate5
 
 xbias vdd vss vctat vctat pg pc ng nc varve_bias
 xstartup vdd vss vctat pg varve_startup

@@ -5,7 +5,7 @@ xctrl vdd vss test_en probe_sel0 probe_sel1 trim0 trim1 trim2 trim3 trim4 trim5
 + sel0 sel1 sel2 sel_b0 sel_b1 sel_b2 en en_b
 + gate0 gate1 gate2 gate3 gate4 gate5 varve_ctrl
 
-xcore vdd vss vref vctat vptat1 gate0 gate1 gate2 gate3 gate4 gate5 varve_core
+xcore vdd vss vref vctat vptat1 pg gate0 gate1 gate2 gate3 gate4 gate5 varve_core
 
 xmux vdd vss vref vctat vptat1 probe sel0 sel_b0 sel1 sel_b1 sel2 sel_b2 varve_mux
 

@@ -60,7 +60,7 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
         f"vsupply vdd 0 {vdd}",
         "vcode code 0 0",
         "btemp tnode 0 v = temper",
-        "xcore vdd 0 vref vctat vptat1 g0 g1 g2 g3 g4 g5 varve_core",
+        "xcore vdd 0 vref vctat vptat1 pg g0 g1 g2 g3 g4 g5 varve_core",
     ]
     # Each gate pin sits behind 10 kOhm, as a logic output would
     for bit in range(BITS):
