@@ -3,9 +3,11 @@
 KIT_CELLS  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 TT_LIB     := $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 PYTHON     ?= python3
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic trim test sim check clean
+.PHONY: all logic trim layout layout-png test sim check clean
 
 all: logic trim
 
@@ -25,13 +27,32 @@ build/logic/varve_ctrl.spice: build/logic/varve_ctrl.json scripts/ctrl_spice.py
 trim:
 	$(PYTHON) scripts/make_trim.py --check
 
+# The core's layout. Magic exits 0 after a script error, so the GDS is removed
+# first and must exist afterwards.
+layout: build/layout/varve_core.gds build/layout/varve_core.spice
+
+build/layout/varve_core.gds: layout/varve_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/varve_core.tcl </dev/null >magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+# LVS takes the core without its estimated wire capacitors, which it would refuse
+# as ideal elements; the extraction carries the drawn wires instead.
+build/layout/varve_core.spice: spice/varve_core.spice
+	mkdir -p build/layout
+	sed '/^cwire_/d' $< > $@
+
+layout-png: build/layout/varve_core.gds
+	$(KLAYOUT_PY) scripts/layout_png.py $< doc/varve_core.png
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 sim: all
 	signoff sim signoff/varve.toml whole --corner tt
 
-check: all test
+check: all layout test
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
