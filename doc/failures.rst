@@ -197,3 +197,75 @@ Measure of an expression in a control loop
    *Cause:* ``par()`` is not read by ``meas`` in a control section.
    *Fix:* the difference is made a vector with ``let`` first, and each measure is removed
    after use so a later failed measure cannot reuse its value.
+
+Layout
+------
+
+Stale top cell in the build folder
+   *Seen:* a second run of ``layout/varve_core.tcl`` in the same folder printed 'Can't
+   place a cell on an exact copy of itself' for every device, and the names stayed
+   unset.
+   *Cause:* ``load varve_core`` read the ``varve_core.mag`` that the first run had saved,
+   with every device already placed.
+   *Fix:* the script deletes ``varve_core.mag`` before it loads the top cell.
+
+Instance names shared by the two stages
+   *Seen:* Magic's 'New name isn't unique within its parent definition' for xc1 to xc4
+   and xd34, which then kept generated names.
+   *Cause:* both PTAT stages use the same device names.
+   *Fix:* layout names carry the stage, for example ``xc1_1`` and ``xc1_2``.
+
+Trim dummies with a floating gate
+   *Seen:* LVS counted 21 nfet_01v8_lvt in the layout against 11 in the schematic, with
+   one-gate nets left unmatched in the trim array.
+   *Cause:* the tie of a dummy to its rail reached only its first finger's gate. The
+   array's two-finger dummies kept a second gate on a net of its own, so netgen could not
+   drop them as shorted dummies.
+   *Fix:* the tie runs over the gates of every finger of the dummy. LVS then matched 219
+   devices with every dummy dropped.
+
+Estimated wire loads in the LVS schematic
+   *Seen:* signoff's LVS stopped on 'the schematic holds ideal elements, which can't be
+   drawn: cwire_vref, cwire_vctat, ...'.
+   *Cause:* ``spice/varve_core.spice`` still carries the estimated wire capacitors that
+   the extraction replaces.
+   *Fix:* ``make layout`` writes ``build/layout/varve_core.spice`` without the ``cwire_``
+   lines, and ``signoff/core.toml`` gives LVS that copy with the children as they stand.
+   The capacitors leave ``spice/varve_core.spice`` once ``signoff/varve.toml`` simulates
+   the extraction.
+
+Short metal-3 spines
+   *Seen:* Magic's met3.6 (minimum area 0.24 um2) on spines that joined only two tracks
+   in a trial of the script on varve_startup alone.
+   *Fix:* every spine is at least 0.8 um long.
+
+Wide metal-3 strap beside the spines
+   *Seen:* Magic's met3.3d (23 places) and met3.3c (5 places) next to the vss spine.
+   *Cause:* the 4 um strap from the MIM's bottom plate to the vss spine counts as wide
+   metal 3, which needs 0.4 um to unrelated metal 3; the next spine was 0.3 um away.
+   *Fix:* the strap is 2.5 um tall.
+
+Core over its area budget
+   *Seen:* 22079 um2 for the first complete drawing (``signoff`` figure
+   ``varve_core.area_um2``), against the budget of 0.02 mm2.
+   *Cause:* strip tracks went over the diffusion only up to the narrowest device of a
+   row, so rows that mixed 5 um and 0.5 um devices put most tracks under the devices;
+   every diode took a gate track; spines sat at 0.8 um pitch, 2 um from the rows.
+   *Fix:* a track goes over the diffusion wherever all strips of its net are tall enough,
+   a gate on one of its own strips is tied to it above the strip, and spines sit at
+   0.7 um pitch, 1.2 um from the rows: 19680 um2.
+
+Gaps of 2 um between all cells
+   *Seen:* the core grew to 152 um wide after the diode ties came in.
+   *Cause:* the gate runs were looped with a variable that also held the previous
+   group, so every cell looked like the start of a new well.
+   *Fix:* the loop variables were renamed.
+
+Latch-up distance in a trial of the redesigned trim
+   *Seen:* Magic's LU.3 (pMOS diffusion within 15 um of an n-tap) on the first stage's
+   input pair, with twelve 0.42 um pMOS pull-ups added to that row's vdd group.
+   *Cause:* the pull-ups' strips could not take their tracks over the diffusion, so the
+   tracks went under the devices and pushed the row's n-tap more than 15 um from the top of
+   the 7 um input devices.
+   *Fix:* pMOS switches get a row of their own (``PULLUPS``), left out while the list has
+   none.

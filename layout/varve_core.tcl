@@ -33,9 +33,10 @@ set switches {
     {xs5 n 1 0.5 gate5 t_seg5 n_s1}
 }
 
-# nMOS rows, bottom up, above the trim array. The second stage's segment switches
-# take the place of SWITCHES. Rows 1 to 3 hold the first stage's mirror as a cross,
-# M2 in the middle of four M1 units.
+# nMOS rows, bottom up, above the trim array. The nMOS segment switches take the
+# place of SWITCHES, and pMOS ones fill the last pMOS row (PULLUPS), which is left
+# out while empty. Rows 6 to 8 hold the first stage's mirror as a cross, M2 in the
+# middle of four M1 units.
 set nmos_rows {
     {n {{vss {
         {dummy nl 1 2 1}
@@ -159,7 +160,6 @@ set pmos_rows {
             {xc3_2 p 2 4 1 pc {n_p5 n_m3x}}
             {xc4_2 p 2 4 1 pc {n_p6 n_m4x}}
             {xmpc2 p 4 8 4 pc {b_d2 vctat b_d2 vctat b_d2}}
-            PULLUPS
         }}
     }}
     {p {{vdd {
@@ -195,6 +195,9 @@ set pmos_rows {
         {dummy p 1 8 1}
         {xm34_2 p 1 8 2 pg {n_m3x vdd n_m4x}}
         {dummy p 1 8 1}
+    }}}}
+    {p {{vdd {
+        PULLUPS
     }}}}
 }
 
@@ -255,9 +258,10 @@ proc device {kind w l nf} {
     return $devices($key)
 }
 
-# Trim array: the members' units on a grid, each member spread about the centre. Unit
-# pairs at mirror positions go out from the centre, and each member takes its pairs
-# at even steps of that order, so a large segment reaches both the middle and the edges.
+# Trim array: the members' units on a grid, each member spread about the centre.
+# Positions pair up through the centre and are taken nearest first; each member
+# takes its pairs at even steps of that order, so a large segment reaches both the
+# middle and the edges. Rows are weighted 1.2 for their pitch against the columns'.
 proc trim_array {} {
     global unit members array_rows
     lassign $unit kind w l nf
@@ -272,11 +276,13 @@ proc trim_array {} {
     set middle {}
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $columns} {incr c} {
-            set mirror [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
+            set index [expr {$r * $columns + $c}]
+            set opposite [expr {$rows * $columns - 1 - $index}]
             set here [list $r $c]
-            if {$here eq $mirror} {
+            if {$index == $opposite} {
                 set middle $here
-            } elseif {[lindex $here 0] * $columns + [lindex $here 1] < [lindex $mirror 0] * $columns + [lindex $mirror 1]} {
+            } elseif {$index < $opposite} {
+                set mirror [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
                 set distance [expr {hypot(($r - ($rows - 1) / 2.0) * 1.2, $c - ($columns - 1) / 2.0)}]
                 lappend pairs [list $distance $here $mirror]
             }
@@ -392,16 +398,16 @@ proc plan_rows {} {
                 set gb [expr {[dict get $dev gbot] - $bottom}]
                 set gt [expr {[dict get $dev gtop] - $bottom}]
                 set gtop [expr {max($gtop, $gt)}]
+                set height [expr {[dict get $dev top] - $bottom}]
                 lappend cells [list $name $dev $ox]
 
                 set at {}
                 foreach column [dict get $dev columns] net $columns {
                     lappend at [expr {$ox + $column}]
-                    lappend strips [list $net [expr {$ox + $column}] $g [expr {[dict get $dev top] - $bottom}]]
+                    lappend strips [list $net [expr {$ox + $column}] $g $height]
                     dict incr count $net
                 }
                 set half [expr {$l / 2.0 - 0.02}]
-                set height [expr {[dict get $dev top] - $bottom}]
                 set runs {}
                 for {set i 0} {$i < $nf} {incr i} {
                     if {$i > 0 && [lindex $fingers $i] eq [lindex $fingers $i-1]} {
@@ -453,8 +459,8 @@ proc rail_global {row g} {
 proc plan_tracks {} {
     global plan count
     dict for {r row} $plan {
-        set below {}
-        set above {}
+        set strip_nets {}
+        set gate_nets {}
         foreach strip [dict get $row strips] {
             lassign $strip net x g
             set pins [dict get $count $net]
@@ -474,18 +480,18 @@ proc plan_tracks {} {
             } elseif {$pins < 2} {
                 continue
             }
-            if {$net ni $below} {
-                lappend below $net
+            if {$net ni $strip_nets} {
+                lappend strip_nets $net
             }
         }
         foreach gate [dict get $row gates] {
             set net [lindex $gate 0]
-            if {[dict get $count $net] >= 2 && $net ni $above} {
-                lappend above $net
+            if {[dict get $count $net] >= 2 && $net ni $gate_nets} {
+                lappend gate_nets $net
             }
         }
-        dict set plan $r below $below
-        dict set plan $r above $above
+        dict set plan $r strip_nets $strip_nets
+        dict set plan $r gate_nets $gate_nets
     }
 }
 
@@ -515,7 +521,7 @@ proc stack_rows {} {
     dict for {r row} $plan {
         set kind [dict get $row kind]
         set room {}
-        foreach net [dict get $row below] {
+        foreach net [dict get $row strip_nets] {
             set height 1e9
             foreach strip [dict get $row strips] {
                 if {[lindex $strip 0] eq $net} {
@@ -545,7 +551,7 @@ proc stack_rows {} {
         set top [expr {$gtop + 0.1}]
         set gtracks {}
         set j 0
-        foreach net [dict get $row above] {
+        foreach net [dict get $row gate_nets] {
             set ty [expr {$gtop + 0.3 + $j * 0.46}]
             dict set gtracks $net $ty
             set top [expr {$ty + 0.15}]
@@ -618,7 +624,7 @@ proc draw_rows {} {
                 set ty [dict get $row tracks $net]
                 via1 $x $ty
                 lappend ends $ty
-                reach [list $r below $net] $x
+                reach [list $r tracks $net] $x
             }
             if {$net eq [lindex $wells $g 0]} {
                 lappend ends $yr
@@ -635,7 +641,7 @@ proc draw_rows {} {
                 set ty [dict get $row gtracks $net]
                 rect m1 [expr {$xs - 0.115}] [expr {$y0 + $gb}] [expr {$xs + 0.115}] $ty
                 via1 $xs $ty
-                reach [list $r above $net] $xs
+                reach [list $r gtracks $net] $xs
             }
         }
 
@@ -671,7 +677,7 @@ proc draw_spines {x0 extra} {
     set heights $extra
     dict for {key span} $spans {
         lassign $key r zone net
-        dict lappend heights $net [dict get $plan $r [expr {$zone eq "below" ? "tracks" : "gtracks"}] $net]
+        dict lappend heights $net [dict get $plan $r $zone $net]
     }
     foreach rail $rails {
         dict lappend heights [lindex $rail 0] [lindex $rail 2]
@@ -716,7 +722,7 @@ proc draw_spines {x0 extra} {
     dict for {key span} $spans {
         lassign $key r zone net
         lassign $span x1 x2
-        set ty [dict get $plan $r [expr {$zone eq "below" ? "tracks" : "gtracks"}] $net]
+        set ty [dict get $plan $r $zone $net]
         set x2 [expr {$x2 + 0.2}]
         if {[dict exists $spine $net]} {
             set xs [dict get $spine $net]
@@ -780,11 +786,11 @@ load $top -silent
 snap internal
 
 set rows [trim_array]
-foreach row [string map [list SWITCHES [switch_cells 0]] $nmos_rows] {
-    lappend rows $row
-}
-foreach row [string map [list PULLUPS [switch_cells 1]] $pmos_rows] {
-    lappend rows $row
+foreach row [concat [string map [list SWITCHES [switch_cells 0]] $nmos_rows] \
+        [string map [list PULLUPS [switch_cells 1]] $pmos_rows]] {
+    if {[llength [lindex $row 1 0 1]] > 0} {
+        lappend rows $row
+    }
 }
 plan_rows
 plan_tracks

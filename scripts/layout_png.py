@@ -6,18 +6,17 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-# GDS layer/datatype, fill colour, shown from the bottom up
+# GDS layer/datatype, colour and KLayout stipple (0 solid, 1 hollow, 9 hatched), bottom up
 LAYERS = [
-    ((64, 20), 0x9fd59f, "nwell"),
-    ((65, 20), 0x3c9b3c, "diff"),
-    ((65, 44), 0x3c9b3c, "tap"),
-    ((66, 20), 0xd04040, "poly"),
-    ((67, 20), 0x8c6bd1, "li1"),
-    ((68, 20), 0x3a78d8, "met1"),
-    ((69, 20), 0xd87a2a, "met2"),
-    ((70, 20), 0x2aa6a6, "met3"),
-    ((89, 44), 0xe0c040, "capm"),
-    ((71, 20), 0x7a3ad8, "met4"),
+    ((64, 20), 0xc8e6c8, 0, "nwell"),
+    ((65, 20), 0x2e8b2e, 0, "diff"),
+    ((65, 44), 0x2e8b2e, 0, "tap"),
+    ((66, 20), 0xd03030, 0, "poly"),
+    ((68, 20), 0x3060d0, 0, "met1"),
+    ((69, 20), 0xe08020, 0, "met2"),
+    ((70, 20), 0x20a0a0, 9, "met3"),
+    ((89, 44), 0x806020, 1, "capm"),
+    ((71, 20), 0x8040c0, 1, "met4"),
 ]
 
 
@@ -35,14 +34,14 @@ def main():
     index = view.load_layout(str(args.gds), True)
     layout = view.cellview(index).layout()
     view.clear_layers()
-    for (layer, datatype), colour, name in LAYERS:
+    for (layer, datatype), colour, stipple, name in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 0 if name in ("nwell",) else 1
-        props.transparent = False
+        props.dither_pattern = stipple
+        props.width = 2 if stipple == 1 else 0
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
