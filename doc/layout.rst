@@ -91,7 +91,8 @@ devices of 1 um or 0.5 um, which can't be cut into pieces without going under th
 kit's minimum width or into another model bin, so their centres lie one finger pitch
 apart. F3 and F4 have three units each, and no
 order of six fingers puts both centres at the middle; the one drawn leaves them a third
-of a pitch apart.
+of a pitch apart. The middle row of the first stage's mirror cross has the nc stack on
+its left and no dummy on its right, since a dummy there would widen the core by 21 um.
 
 A device drawn in pieces draws each piece's own mismatch in the extraction, and each
 piece takes the kit's model for its own finger width. That moves the operating point. In

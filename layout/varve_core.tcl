@@ -599,7 +599,22 @@ proc reach {key x} {
     }
 }
 
-# Cells, drops to the tracks, gate runs, dummy ties, taps and wells
+# A kit cell with its origin at x y
+proc place {name dev x y} {
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell [dict get $dev cell] child 0 0
+    identify $name
+}
+
+# A metal-1 drop at x from y1 to y2, with a via to the track at y if one is given
+proc drop {x y1 y2 {y ""}} {
+    rect m1 [expr {$x - 0.115}] [expr {min($y1, $y2)}] [expr {$x + 0.115}] [expr {max($y1, $y2)}]
+    if {$y ne ""} {
+        via1 $x $y
+    }
+}
+
+# Cells, drops to the tracks, gate runs, gate ties, taps and wells
 proc draw_rows {} {
     global plan spans rails
     set spans [dict create]
@@ -611,26 +626,23 @@ proc draw_rows {} {
         set wells [dict get $row wells]
         foreach cell [dict get $row cells] {
             lassign $cell name dev ox
-            set oy [expr {$y0 - [dict get $dev bottom]}]
-            box values [grid $ox] [grid $oy] [grid $ox] [grid $oy]
-            getcell [dict get $dev cell] child 0 0
-            identify $name
+            place $name $dev $ox [expr {$y0 - [dict get $dev bottom]}]
         }
 
         foreach strip [dict get $row strips] {
             lassign $strip net x g
             set ends {}
+            set ty ""
             if {[dict exists $row tracks $net]} {
                 set ty [dict get $row tracks $net]
-                via1 $x $ty
                 lappend ends $ty
                 reach [list $r tracks $net] $x
             }
             if {$net eq [lindex $wells $g 0]} {
                 lappend ends $yr
             }
-            if {$ends ne "" && [tcl::mathfunc::min {*}$ends] < $y0} {
-                rect m1 [expr {$x - 0.115}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.115}] [expr {$y0 + 0.1}]
+            if {$ends ne ""} {
+                drop $x [expr {min($y0 + 0.1, [tcl::mathfunc::min {*}$ends])}] [expr {$y0 + 0.1}] $ty
             }
         }
 
@@ -639,8 +651,7 @@ proc draw_rows {} {
             rect m1 $x1 [expr {$y0 + $gb}] $x2 [expr {$y0 + $gt}]
             if {[dict exists $row gtracks $net]} {
                 set ty [dict get $row gtracks $net]
-                rect m1 [expr {$xs - 0.115}] [expr {$y0 + $gb}] [expr {$xs + 0.115}] $ty
-                via1 $xs $ty
+                drop $xs [expr {$y0 + $gb}] $ty $ty
                 reach [list $r gtracks $net] $xs
             }
         }
@@ -648,7 +659,7 @@ proc draw_rows {} {
         foreach tie [dict get $row ties] {
             lassign $tie xc x1 x2 gb gt height
             rect m1 $x1 [expr {$y0 + $gb}] $x2 [expr {$y0 + $gt}]
-            rect m1 [expr {$xc - 0.115}] [expr {$y0 + $height - 0.1}] [expr {$xc + 0.115}] [expr {$y0 + $gt}]
+            drop $xc [expr {$y0 + $height - 0.1}] [expr {$y0 + $gt}]
         }
 
         for {set g 0} {$g < [llength $wells]} {incr g} {
