@@ -1,6 +1,8 @@
 varve_bias and varve_startup: loop current, MR drive, VCTAT, supply rejection, open-loop sweep
 
-.option gmin=1e-15
+* abstol of 1 fA, because the default 1 pA accepts a false operating point of the core
+* against its nanoampere branches
+.option gmin=1e-15 abstol=1e-15
 
 * supply: power-up, then down to 1.4 V and up to 1.95 V for line regulation
 vsup vdd vss dc {vdd} ac 1 pwl(0 0 10u {vdd} 3.5m {vdd} 4m 1.4 5.5m 1.4 6m 1.95 7.5m 1.95)

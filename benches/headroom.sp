@@ -1,5 +1,7 @@
 * varve stages headroom at codes 0, 32 and 63
-.option gmin=1e-15
+* abstol of 1 fA, because the default 1 pA accepts a false operating point of the core
+* against its nanoampere branches
+.option gmin=1e-15 abstol=1e-15
 
 * supply, 10 us ramp
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -1,5 +1,7 @@
 * varve stages loop gain and phase margin, mid code
-.option gmin=1e-15
+* abstol of 1 fA, because the default 1 pA accepts a false operating point of the core
+* against its nanoampere branches
+.option gmin=1e-15 abstol=1e-15
 
 Vdd vdd 0 {vdd}
 

@@ -3,7 +3,9 @@
 .include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
-.option gmin=1e-15
+* abstol of 1 fA, because the default 1 pA accepts a false operating point of the core
+* against its nanoampere branches
+.option gmin=1e-15 abstol=1e-15
 
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vdd 1

@@ -7,8 +7,10 @@ XT tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * input pair, D1 carries four times the current of D2
 * very wide and short, because VSG(D2) + VSD(D4) must leave 0.12 V of tail above vptat1 at ss, 1.4 V, 0 C
-XD1 m1 vin s1 s1 sky130_fd_pr__pfet_01v8 w=140 l=0.35 ad=40.6 as=40.6 pd=280.6 ps=280.6
-XD2 out fb s2 s2 sky130_fd_pr__pfet_01v8 w=140 l=0.35 ad=40.6 as=40.6 pd=280.6 ps=280.6
+* Two fingers share the drain. Each drain then borders the gate on both long edges, and its
+* junction leakage at 70 C moved VREF 0.6 mV less (one finger: +0.65 mV against no junctions).
+XD1 m1 vin s1 s1 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=2 ad=20.3 as=40.6 pd=140.6 ps=281.2
+XD2 out fb s2 s2 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=2 ad=20.3 as=40.6 pd=140.6 ps=281.2
 
 * cross-coupled pairs
 * L sets VSD(D4) = VSG(D4) - VGS(D6), which falls by 40 mV from ss 0 C to ff 70 C, so it sits near 0.14 V at ff 70 C

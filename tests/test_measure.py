@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from varve.measure import MeasureError, best_code, box_tc_ppm, reversals, slope_uv_per_c, smallest_step
+from varve.measure import MeasureError, best_code, box_tc_ppm, reversals, slope_uv_per_c, smallest_step, upturn_mv
 
 TEMPS = [0, 10, 20, 30, 40, 50, 60, 70]
 
@@ -26,6 +26,31 @@ def test_box_tc_of_a_line_ignores_sign():
 def test_slope_keeps_sign_and_scale():
     assert slope_uv_per_c(TEMPS, [0.7 + 50e-6 * t for t in TEMPS]) == pytest.approx(50.0)
     assert slope_uv_per_c(TEMPS, [0.7 - 1.2e-3 * t for t in TEMPS]) == pytest.approx(-1200.0)
+
+
+def test_upturn_of_a_line_with_a_rise_at_the_top():
+    # -150 uV/C up to 60 C, then 1.5 mV above the line at 70 C
+    volts = [0.75 - 150e-6 * t for t in TEMPS]
+    volts[-1] += 1.5e-3
+    assert upturn_mv(TEMPS, volts) == pytest.approx(1.5, abs=1e-9)
+    volts[-1] -= 3e-3
+    assert upturn_mv(TEMPS, volts) == pytest.approx(-1.5, abs=1e-9)
+
+
+def test_upturn_ignores_a_bend_above_the_fit_only_at_70():
+    # a kink at 50 C leaves 70 C 20 uV/C x 20 C = 0.4 mV over the 0 to 40 C line
+    volts = [0.75 + 100e-6 * t + (20e-6 * (t - 50) if t > 50 else 0) for t in TEMPS]
+    assert upturn_mv(TEMPS, volts) == pytest.approx(0.4, abs=1e-9)
+
+
+@pytest.mark.parametrize("temps, volts", [
+    ([0, 10, 20, 30, 40, 50, 60], [0.75] * 7),
+    ([0, 50, 60, 70], [0.75] * 4),
+    (TEMPS, [0.75] * 7 + [math.nan]),
+])
+def test_upturn_without_its_points_fails(temps, volts):
+    with pytest.raises(MeasureError):
+        upturn_mv(temps, volts)
 
 
 def test_reversals_counts_one_fall():

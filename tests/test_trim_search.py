@@ -30,6 +30,8 @@ def test_best_code_and_slopes(best):
     assert figures["slope_below_uv_per_c"] == pytest.approx(8 * best, rel=1e-6)
     assert figures["slope_above_uv_per_c"] == pytest.approx(8 * (63 - best), rel=1e-6)
     assert figures["slope_step0_uv_per_c"] == pytest.approx(8, rel=1e-6)
+    # the bow ends 1.905 mV under its own 0 to 40 C line at 70 C, whatever the slope
+    assert figures["upturn_mv"] == pytest.approx(-40 / 21, abs=1e-6)
     # only the 1 mV bow is left at the best code: a factor of 2 either way fails
     assert figures["tc_ppm"] == pytest.approx(BOW_V / figures["vref_best_v"] / 70 * 1e6, rel=0.02)
 
@@ -142,18 +144,29 @@ def test_dead_point_in_a_session_fails(tmp_path):
         trim_search.read_session(str(path), 5, [32], 1.8)
 
 
-def test_nodesets_leave_out_driven_internal_and_segment_nodes(tmp_path):
+def test_nodesets_leave_out_driven_and_internal_nodes_and_put_islands_on(tmp_path):
     dump = tmp_path / "nodes.txt"
     dump.write_text(
         "bg0#branch = 0.0\ncode = 3.2e+01\nd5 = 1.8\ng5 = 1.8\ntnode = 27\nvdd = 1.8\n"
-        "vref = 7.19e-01\nxcore.xbias.nc = 4.1e-01\nxcore.xstage2.xtrim.seg5 = 2.1e-01\n"
+        "vref = 7.19e-01\nxcore.xbias.nc = 4.1e-01\nxcore.xstage2.xtrim.upper5 = 4.1e-01\n"
+        "xcore.xstage2.xtrim.lower0 = 1.8\nxcore.xstage2.d1 = 4.2e-01\nxcore.xstage2.s1 = 3.1e-01\n"
         "m.xcore.xbias.xmnc1.msky130_fd_pr__nfet_01v8#body = 0.0\n"
     )
-    assert trim_search.read_nodesets(str(dump), segments=False) == [
+    assert trim_search.read_nodesets(str(dump)) == [
         ".nodeset v(vref)=0.719",
         ".nodeset v(xcore.xbias.nc)=0.41",
+        ".nodeset v(xcore.xstage2.xtrim.upper5)=0.42",
+        ".nodeset v(xcore.xstage2.xtrim.lower0)=0.31",
+        ".nodeset v(xcore.xstage2.d1)=0.42",
+        ".nodeset v(xcore.xstage2.s1)=0.31",
     ]
-    assert trim_search.read_nodesets(str(dump))[-1] == ".nodeset v(xcore.xstage2.xtrim.seg5)=0.21"
+
+
+def test_an_island_without_its_stage_node_fails(tmp_path):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text("vref = 0.719\nxcore.xstage2.xtrim.lower3 = 1.8\nxcore.xstage2.d1 = 0.42\n")
+    with pytest.raises(SimulationError):
+        trim_search.read_nodesets(str(dump))
 
 
 @pytest.mark.parametrize("text", ["vref = 0.7x19\n", "vref 0.719\n", "xcore.nc = 0.4\n", ""])

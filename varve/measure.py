@@ -36,6 +36,25 @@ def slope_uv_per_c(temps, volts):
     return num / den * 1e6
 
 
+def upturn_mv(temps, volts, fit_top=40, at=70):
+    """VREF at `at` minus the straight line fitted up to `fit_top`, in mV.
+
+    The fit must span at least two temperatures, and `at` must be one of the curve's own.
+    """
+    _check_curve(temps, volts)
+    fitted = [(t, v) for t, v in zip(temps, volts) if t <= fit_top]
+    if len(fitted) < 2:
+        raise MeasureError(f"fewer than two temperatures up to {fit_top} C")
+    if at not in temps:
+        raise MeasureError(f"the curve has no point at {at} C")
+    fit_temps, fit_volts = zip(*fitted)
+    slope = slope_uv_per_c(fit_temps, fit_volts) * 1e-6
+    mean_t = sum(fit_temps) / len(fit_temps)
+    mean_v = sum(fit_volts) / len(fit_volts)
+    line = mean_v + slope * (at - mean_t)
+    return (volts[list(temps).index(at)] - line) * 1e3
+
+
 def reversals(volts):
     """Number of code steps where VREF falls, since VREF must rise with the code."""
     if len(volts) < 2:

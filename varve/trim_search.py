@@ -8,7 +8,7 @@ import os
 import re
 import sys
 
-from varve.measure import box_tc_ppm, best_code, reversals, smallest_step
+from varve.measure import box_tc_ppm, best_code, reversals, smallest_step, upturn_mv
 from varve.spicerun import SimulationError, read_columns, run_deck
 
 CODES = 64
@@ -20,16 +20,22 @@ ANCHOR_CODE = 32
 # Newton stops within reltol (70 uV at 0.7 V), while another mismatch draw moves VREF by mV.
 ANCHOR_TOLERANCE_V = 100e-6
 # reltol = 1e-4 holds VREF to tens of microvolts on nodes of about 1e8 Ohm, and itl1 gives
-# Newton room before ngspice falls back to gmin stepping.
-OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000"
+# Newton room before ngspice falls back to gmin stepping. abstol of 1 fA, because the
+# default 1 pA accepted a dead state (VREF 0.8 mV) at one point after failed gmin and
+# source stepping.
+OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000 abstol=1e-15"
 # Nodes that the bench drives: the code, its bit decoders and gate pins, the temperature.
 DRIVEN = re.compile(r"(code|tnode|vdd|[dg][0-5])")
-# The node between a trim segment and its switch sits near s1 with the switch on and near
-# the drain with it off. Started from code 32, the codes under 32 fell back to gmin
-# stepping at ss (about 9 s a point), and code 32 without these nodes fell to the dead
-# state at ss, 0 C. So the codes go in two halves by the top bit, and each half starts
-# from the solution at its own first code.
-SEGMENT = re.compile(r".*\.xtrim\.seg[0-5]")
+# A trim segment's two islands sit at d1 and s1 with its bit high and at vdd with it low.
+# Copied from another code's solution they start on the wrong rail, and left out they
+# start at 0 V: either way Newton failed at nearly every code of a session and fell back
+# to gmin stepping, about 7 s a point (tt, 15 C). Started at the on level, d1 and s1, an
+# off island still reaches vdd, and the same session ran in under a second a code.
+ISLAND = re.compile(r"(.*)\.xtrim\.(upper|lower)[0-5]")
+ISLAND_LEVEL = {"upper": "d1", "lower": "s1"}
+# Started from code 32, the codes under 32 fell back to gmin stepping at ss (about 9 s a
+# point), and code 32 fell to the dead state at ss, 0 C. So the codes go in two halves by
+# the top bit, and each half starts from the solution at its own first code.
 HALVES = {"upper": list(range(ANCHOR_CODE, CODES)), "lower": list(range(ANCHOR_CODE))}
 COLUMNS = "v(code) v(tnode) v(vref) v(vctat) v(vptat1)"
 
@@ -77,14 +83,14 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
     return "\n".join(lines)
 
 
-def read_nodesets(path, segments=True):
+def read_nodesets(path):
     """`.nodeset` lines from a `print all` dump, without driven and device-internal nodes.
 
-    With `segments` false the trim segment nodes are left out as well.
+    Every trim island starts at the level of the stage node that it joins when on.
     """
     if not os.path.exists(path):
         raise SimulationError(f"{path} was not written")
-    lines = []
+    values = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             if not line.strip():
@@ -97,11 +103,20 @@ def read_nodesets(path, segments=True):
                 raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}") from None
             if not equals or not name:
                 raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}")
-            if "#" in name or DRIVEN.fullmatch(name) or (not segments and SEGMENT.fullmatch(name)):
+            if "#" in name or DRIVEN.fullmatch(name):
                 continue
-            lines.append(f".nodeset v({name})={volts:.10g}")
-    if not any(line.startswith(".nodeset v(vref)=") for line in lines):
+            values[name] = volts
+    if "vref" not in values:
         raise SimulationError(f"{path} holds no voltage of vref")
+    lines = []
+    for name, volts in values.items():
+        island = ISLAND.fullmatch(name)
+        if island:
+            level = f"{island.group(1)}.{ISLAND_LEVEL[island.group(2)]}"
+            if level not in values:
+                raise SimulationError(f"{path} holds {name} but no voltage of {level}")
+            volts = values[level]
+        lines.append(f".nodeset v({name})={volts:.10g}")
     return lines
 
 
@@ -161,6 +176,7 @@ def analyse(sweeps, room):
         "slope_below_uv_per_c": ends[best] - ends[0],
         "slope_above_uv_per_c": ends[CODES - 1] - ends[best],
         "slope_step0_uv_per_c": ends[1] - ends[0],
+        "upturn_mv": upturn_mv(*sweeps[best]),
         "min_step_uv": step * 1e6,
         "min_step_code": step_code,
         "vref_best_v": room[best],
@@ -190,8 +206,8 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = os.getcwd()
 
-    def session(name, temp, codes, start=None, segments=True, dump=None):
-        nodesets = read_nodesets(os.path.join(folder, start), segments) if start else ()
+    def session(name, temp, codes, start=None, dump=None):
+        nodesets = read_nodesets(os.path.join(folder, start)) if start else ()
         data = f"{name}.txt"
         # wrdata appends, so nothing of an earlier run may stay in the folder
         for old in (data, dump):
@@ -206,7 +222,7 @@ def main():
     check_anchor(anchor[ANCHOR_CODE][0], by_temp[ROOM][ANCHOR_CODE][0])
     by_temp[ROOM].update(
         session("trim_room_lower", ROOM, HALVES["lower"], start=f"nodes{ROOM}_upper.txt",
-                segments=False, dump=f"nodes{ROOM}_lower.txt")
+                dump=f"nodes{ROOM}_lower.txt")
     )
     room = [by_temp[ROOM][code][0] for code in range(CODES)]
     for temp, start in chains():
