@@ -48,7 +48,9 @@ XD4B s2 g4 tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.1 ad=0.29 as=0.29 pd=2.5
 XD4C s2 g4 tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide and short for the lowest VSG, and the largest fall with temperature, which keeps VDS(D3) flat
 XD5 vss s1 p5 p5 sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
-XD6 vss s2 p6 p6 sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* D6 at 0.8 of D5 takes back about 20 uV/C of the slope that one D2 unit adds, so the best
+* code sits near the middle of the log range at tt (it only moves s2 and out)
+XD6 vss s2 p6 p6 sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6
 
 * followers
 * three bias units each, so VGS(F3) lifts the gate of D3 enough for a positive VDS
