@@ -34,14 +34,76 @@ gmin leakage moved VREF
    psrr benches first ran with the default and read VREF 7 mV high; they now set it too.
 
 Stage-2 upturn above 45 C
-   *Seen:* best-code box coefficient of 130 ppm/C (first trim search, tt) against the
-   stretch row's 60 ppm/C. The second stage's VGG2 rose 6.7 mV every 10 C up to 40 C and
-   then 7.0, 7.4, 8.9 and 12.7 mV.
-   *Cause:* not confirmed. The likely one is leakage that grows exponentially with
-   temperature against the nano-ampere bias of the second stage: the D1 bank and the 63
-   trim units hold hundreds of square micrometres of junction on d1 and s1.
-   *Fix:* none yet beyond the D1 fingers that share their drain, which halve the drain
-   junction. The row stays unmet and listed in ``signoff/pending``.
+   *Seen:* best-code box coefficient of 130.7 ppm/C at tt and 163.9 ppm/C at slow (first
+   trim search). At code 10, tt, VGG2 rose 0.4, 1.2, 3.7 and 10.5 mV above its straight line
+   at 40, 50, 60 and 70 C.
+   *Cause:* junction leakage of the trim bank, confirmed by an A/B of VREF at 70 C with and
+   without the junction areas of both stages and the trim (ad, as, pd and ps set to 0). In
+   the first cut the drains of all 63 trim units sat on d1, and the node between each off
+   segment and its source switch drew its units' junction leakage through them, so about
+   80 pA left d1 against a D1 branch of 0.8 nA. The A/B read 11.46, 10.55 and 8.18 mV at
+   codes 0, 16 and 63 (tt, ngspice decks kept outside the project).
+   *Fix:* each segment now sits between two nfet_01v8 switches on its bit, one to d1 and one
+   to s1, and both of its islands are pulled to vdd by a pfet_01v8 on the same bit. An off
+   segment's junctions then leak from the supply, and its switches see VGS of -V(d1) and
+   -V(s1). The D1 branch carries 1.2 nA (three tail units), and the first stage's input pair
+   has two fingers. The ``trim`` bench now reads an upturn of 0.56, 0.68 and 0.44 mV at its
+   best code (tt, slow, fast), within the 1 mV row, and the best-code coefficient is 12.3,
+   13.9 and 11.8 ppm/C. What leaks from the on units is still over the 0.5 mV share at
+   codes 16 and 63 (next entry).
+
+Junction leakage share at codes 16 and 63
+   *Seen:* the ``junctions`` bench (70 C, schematic) reads the shift that the junction
+   areas of both stages and the trim cause in VREF:
+
+   ====== ======= ======= =======
+   Corner Code 0  Code 16 Code 63
+   ====== ======= ======= =======
+   tt     JTT0    JTT16   JTT63
+   slow   JSS0    JSS16   JSS63
+   fast   JFF0    JFF16   JFF63
+   ====== ======= ======= =======
+
+   against 0.5 mV.
+   *Cause:* an on unit's own junctions, 0.32 pA on its drain island and 1.08 pA on its
+   source island at 70 C (two fingers of 4.8 um), leave d1 and s1 through the on switches.
+   One picoampere out of d1 moves VREF by about 0.07 mV and one out of s1 by about 0.04 mV
+   at a 1.2 nA branch, so each on unit adds about 0.06 mV. The leakage share grows with
+   the code, and no fixed load on the D2 side can balance it at both ends of the range.
+   *Tried:* first, the switched and clamped segments alone, with the first cut's currents:
+   1.53, 3.23 and 8.37 mV at codes 0, 16 and 63 (tt, decks kept outside the project).
+   Second, narrower units of the same area (two fingers of 2.4 um, L = 4.8 um): 1.15, 2.06
+   and 4.78 mV, but VGS of D1 rose by about 45 mV and the ``headroom`` bench read 14.1 mV
+   on the tail at slow and 16.3 mV on D3 at fast, against 25 mV. So the margin went into
+   current instead: with the D1 branch at 1.5 times its current (tail, D3, D4, M1, M2, C1,
+   C2 and the D1 cascode scaled with it) the A/B read 1.22, 2.35 and 5.76 mV, and the tail
+   at slow and D3 at fast kept 27.0 and 25.2 mV. Third, fingers. The kit's junctions leak
+   mostly along the diffusion edge away from the gate, so the first stage's 140 um input
+   pair got two fingers (its share went from 0.65 mV to 0.01 mV at code 8), and trim units
+   of four fingers leaked 1.10 pA against 1.40 pA. The table above has the two-finger
+   units: four fingers of 2.4 um raised VGS of D1 by about 3 mV in the kit's models and
+   left the tail at slow and D3 at fast 0.6 and 1.3 mV short of the headroom rows.
+   *Fix:* none that fits. The on units' leakage is set by their area, which the carry
+   fixes, and by the branch current, which the headroom fixes. The row stays unmet and
+   listed in ``signoff/pending``, and the upturn row holds at the best code.
+
+Short PTAT slope of the second stage
+   *Seen:* with the second stage's junction areas at zero, the end-point slope from 0 to
+   70 C at tt was -226, -120 and -16 uV/C at codes 0, 16 and 63, so most mismatch samples
+   put their best code at or past 63.
+   *Cause:* the log argument of VGG2 was short of one e-fold (about 96 uV/C).
+   *Fix:* D2 is one unit against D1's eight base units (four before), which adds about
+   133 uV/C, and D6 is 64 um against D5's 80 um, which takes back about 20 uV/C. Both only
+   move s2 and VREF. The ``trim`` bench reads its best code at 15, 11 and 18 (tt, slow,
+   fast), with a slope range of 114.5 and 148.6 uV/C below and above it at tt. VREF at mid
+   code rose by about 35 mV, to 0.754 V at tt (``whole`` bench).
+
+Supply coupled into VPTAT1 through the off trim units
+   *Seen:* PSRR at 100 Hz of 33.0 to 34.8 dB (``psrr`` bench, 1.4 V, mid code, three
+   corners), against 52 to 60 dB before the trim segments were clamped. The row's 30 dB
+   still holds.
+   *Cause:* PSRRCAUSE
+   *Fix:* none yet.
 
 Stage-1 cascode C1 out of saturation at fast
    *Seen:* the ``headroom`` bench read XC1 of the first stage under its 4VT + 25 mV margin at

@@ -11,12 +11,11 @@ PULL_UP_MODEL = "sky130_fd_pr__pfet_01v8"
 
 # 23 um^2 of gate keeps one unit's current spread under 3.15 %, so the 31 to 32 carry holds
 # at 4 sigma. A narrower unit leaks less but needs more VGS, which the tail at slow and D3
-# at fast do not have (doc/failures.rst). Four fingers leave less of the junction edge
-# away from the gate, where the kit's junctions leak the most: 1.10 pA a unit at 70 C
-# against 1.40 pA with two fingers.
+# at fast do not have, and so do four fingers of 2.4 um in the kit's models
+# (doc/failures.rst). Two fingers put the single drain strip on d1.
 UNIT_W = 9.6
 UNIT_L = 2.4
-UNIT_NF = 4
+UNIT_NF = 2
 
 # the switches carry at most 32 units' share of a few nA, so their drop stays in the microvolts
 SWITCH_W = 1.0

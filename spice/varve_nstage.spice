@@ -10,15 +10,15 @@ XTB tail ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2
 XTC tail ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * D1, eight trim units that are always on
-* the trim unit (23 um2 of gate, four fingers, scripts/make_trim.py)
-XD1A d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-XD1B d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-XD1C d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-XD1D d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-XD1E d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-XD1F d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-XD1G d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
-XD1H d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
+* the trim unit (23 um2 of gate, two fingers, scripts/make_trim.py)
+XD1A d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1B d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1C d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1D d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1E d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1F d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1G d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
+XD1H d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 * D1 cascode
 * Gate on p5, one VSG(D5) above s1, so the bank keeps about 0.15 to 0.23 V over corners
 * while m1 follows vdd. Without it the bank's drain carried the supply into vptat1 and vref
@@ -32,7 +32,7 @@ Xtrim vdd vss vin d1 s1 t0 t1 t2 t3 t4 t5 varve_trim
 * D2, diode through fb
 * One trim unit against D1's eight. Four units left the zero-slope code past 63 (about
 * 96 uV/C for each e-fold of the ratio), and one unit puts it near code 14 at tt.
-XD2 out fb s2 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=4 ad=1.392 as=2.088 pd=10.76 ps=16.14
+XD2 out fb s2 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 
 * cross-coupled pairs, D3 six units against three of D4
 * Short, for a VGS low enough that VDS(D3) stays near 0.15 V. Six units hold VGS(D3) at
