@@ -47,34 +47,35 @@ Stage-2 upturn above 45 C
    to s1, and both of its islands are pulled to vdd by a pfet_01v8 on the same bit. An off
    segment's junctions then leak from the supply, and its switches see VGS of -V(d1) and
    -V(s1). The D1 branch carries 1.2 nA (three tail units), and the first stage's input pair
-   has two fingers. The ``trim`` bench now reads an upturn of 0.56, 0.68 and 0.44 mV at its
-   best code (tt, slow, fast), within the 1 mV row, and the best-code coefficient is 12.3,
-   13.9 and 11.8 ppm/C. What leaks from the on units is still over the 0.5 mV share at
-   codes 16 and 63 (next entry).
+   has two fingers. The ``trim`` bench now reads an upturn of 0.74, 0.85 and 0.63 mV at its
+   best code (tt, slow, fast), within the 1 mV row, and the best-code coefficient is 14.3,
+   15.2 and 13.7 ppm/C. What leaks from the on units is still over the 0.5 mV share at
+   every code but code 0 at fast (next entry).
 
-Junction leakage share at codes 16 and 63
-   *Seen:* the ``junctions`` bench (70 C, schematic) reads the shift that the junction
-   areas of both stages and the trim cause in VREF:
+Junction leakage share over 0.5 mV
+   *Seen:* the ``junctions`` bench (70 C, schematic) reads the shift in mV that the
+   junction areas of both stages and the trim cause in VREF:
 
    ====== ======= ======= =======
    Corner Code 0  Code 16 Code 63
    ====== ======= ======= =======
-   tt     JTT0    JTT16   JTT63
-   slow   JSS0    JSS16   JSS63
-   fast   JFF0    JFF16   JFF63
+   tt     0.55    1.69    5.09
+   slow   0.65    1.98    5.99
+   fast   0.48    1.48    4.45
    ====== ======= ======= =======
 
    against 0.5 mV.
    *Cause:* an on unit's own junctions, 0.32 pA on its drain island and 1.08 pA on its
    source island at 70 C (two fingers of 4.8 um), leave d1 and s1 through the on switches.
-   One picoampere out of d1 moves VREF by about 0.07 mV and one out of s1 by about 0.04 mV
-   at a 1.2 nA branch, so each on unit adds about 0.06 mV. The leakage share grows with
+   One picoampere drawn out of d1 moved VREF by 0.11 mV and one out of s1 by 0.066 mV with
+   the first cut's 0.8 nA branch (tt, 70 C, decks kept outside the project), and each on
+   unit now adds about 0.07 mV. The leakage share grows with
    the code, and no fixed load on the D2 side can balance it at both ends of the range.
    *Tried:* first, the switched and clamped segments alone, with the first cut's currents:
    1.53, 3.23 and 8.37 mV at codes 0, 16 and 63 (tt, decks kept outside the project).
    Second, narrower units of the same area (two fingers of 2.4 um, L = 4.8 um): 1.15, 2.06
-   and 4.78 mV, but VGS of D1 rose by about 45 mV and the ``headroom`` bench read 14.1 mV
-   on the tail at slow and 16.3 mV on D3 at fast, against 25 mV. So the margin went into
+   and 4.78 mV, but at a quarter of the W/L the bench copy of ``headroom`` read 14.1 mV on
+   the tail at slow and 16.3 mV on D3 at fast, against 25 mV. So the margin went into
    current instead: with the D1 branch at 1.5 times its current (tail, D3, D4, M1, M2, C1,
    C2 and the D1 cascode scaled with it) the A/B read 1.22, 2.35 and 5.76 mV, and the tail
    at slow and D3 at fast kept 27.0 and 25.2 mV. Third, fingers. The kit's junctions leak
@@ -94,16 +95,21 @@ Short PTAT slope of the second stage
    *Cause:* the log argument of VGG2 was short of one e-fold (about 96 uV/C).
    *Fix:* D2 is one unit against D1's eight base units (four before), which adds about
    133 uV/C, and D6 is 64 um against D5's 80 um, which takes back about 20 uV/C. Both only
-   move s2 and VREF. The ``trim`` bench reads its best code at 15, 11 and 18 (tt, slow,
-   fast), with a slope range of 114.5 and 148.6 uV/C below and above it at tt. VREF at mid
+   move s2 and VREF. The ``trim`` bench reads its best code at 14, 10 and 17 (tt, slow,
+   fast), with a slope range of 112.2 and 163.4 uV/C below and above it at tt. VREF at mid
    code rose by about 35 mV, to 0.754 V at tt (``whole`` bench).
 
 Supply coupled into VPTAT1 through the off trim units
-   *Seen:* PSRR at 100 Hz of 33.0 to 34.8 dB (``psrr`` bench, 1.4 V, mid code, three
-   corners), against 52 to 60 dB before the trim segments were clamped. The row's 30 dB
-   still holds.
-   *Cause:* PSRRCAUSE
-   *Fix:* none yet.
+   *Seen:* PSRR at 100 Hz of 32.9 to 34.7 dB (``psrr`` bench, 1.4 V, mid code, three
+   corners), against 52 to 60 dB before the trim segments were clamped. The row is taken
+   at mid code and holds, but a copy of the slow deck read 27.2 dB at code 0 and 54.1 dB at
+   code 63, so the specification's 30 dB is missed at low codes.
+   *Cause:* an off segment's islands follow vdd through their pull-ups, and its units' gates
+   sit on VPTAT1, so their gate overlap couples the supply into VPTAT1. The more units are
+   off, the worse the rejection.
+   *Fix:* none yet. Clamping the islands to a filtered copy of vdd, or to another quiet
+   level that keeps both off switches at a negative VGS, would keep the leakage path to the
+   supply and remove the coupling. The ``psrr`` bench should then also run at code 0.
 
 Stage-1 cascode C1 out of saturation at fast
    *Seen:* the ``headroom`` bench read XC1 of the first stage under its 4VT + 25 mV margin at
@@ -259,3 +265,32 @@ Measure of an expression in a control loop
    *Cause:* ``par()`` is not read by ``meas`` in a control section.
    *Fix:* the difference is made a vector with ``let`` first, and each measure is removed
    after use so a later failed measure cannot reuse its value.
+
+Trim search with clamped islands
+   *Seen:* with the islands' voltages copied into the nodesets from code 32, the 27 C
+   session of codes 32 to 63 fell back to gmin stepping at nearly every code, and with the
+   islands left out the 15 C session did the same, about 7 s a point (tt).
+   *Cause:* an island sits at d1 or s1 with its bit high and at vdd with it low. Copied
+   from another code it starts on the wrong rail, and left out it starts at 0 V.
+   *Fix:* every island starts at the level of the node that it joins when on (d1 for the
+   drain side, s1 for the source side). An off island still reaches vdd, and three codes
+   of the 15 C session took 0.8 s in all. A trim search then took 52 s at tt and about a
+   minute at slow beside a run at fast.
+
+Settling reference inside a slow tail
+   *Seen:* the ``settle`` bench took VREF's final value at 20 ms. A tail that is still
+   moving there, such as a floating trim island that discharges through its units' gates
+   for tens of milliseconds at 70 C, would pass against it.
+   *Fix:* the final value is taken at 100 ms, and the bench prints the drift over the last
+   20 ms and the change after 20 ms.
+
+False operating point at the default abstol
+   *Seen:* one trim-search point (10 C, code 1) in which gmin and source stepping failed
+   returned VREF of 0.8 mV and VPTAT1 of 2.4 mV.
+   *Cause:* ngspice's default abstol of 1 pA accepts a state that is no solution against
+   nanoampere branches.
+   *Fix:* the trim search, the ``junctions`` bench and the ``line``, ``psrr``, ``loops``,
+   ``headroom`` and ``bias`` benches run with abstol = 1e-15. The trim search still fails a
+   point whose nodes are out of order. At 27 C the session of codes 32 to 63 gave the same
+   VREF to the printed digit with either abstol and took the same time.
+
