@@ -62,7 +62,7 @@ foreach c 0 32 63
   let vt4 = 4*8.617e-5*tk[n]
 
   * every saturated device of both stages, VDS (or VSD) at the end of the run
-  let m = vector(35)
+  let m = vector(37)
   let m[0] = vdd[n] - xs1.tail[n]
   let m[1] = xs1.tail[n] - xs1.s1[n]
   let m[2] = xs1.tail[n] - xs1.s2[n]
@@ -98,6 +98,8 @@ foreach c 0 32 63
   let m[31] = vdd[n] - xs2.m4x[n]
   let m[32] = xs2.m3x[n] - xs2.p5[n]
   let m[33] = xs2.m4x[n] - xs2.p6[n]
+  let m[35] = vdd[n] - xs2.mkx[n]
+  let m[36] = xs2.mkx[n] - xs2.clamp[n]
 
   let low = vecmin(m) - vt4
   let d3 = m[16]

@@ -27,7 +27,15 @@ XD1H d1 vin s1 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.78
 XDC m1 p5 d1 vss sky130_fd_pr__nfet_01v8_lvt w=2.25 l=1.5 ad=0.6525 as=0.6525 pd=5.08 ps=5.08
 
 * 63 switched units beside D1
-Xtrim vdd vss vin d1 s1 t0 t1 t2 t3 t4 t5 varve_trim
+Xtrim vdd vss clamp vin d1 s1 t0 t1 t2 t3 t4 t5 varve_trim
+
+* trim island clamp
+* A bias unit into a pMOS diode holds clamp one VSG above vss, which keeps it quiet against
+* the supply, and the pull-ups on the same well then run at that VSG.
+XMK mkx pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCK clamp pc mkx vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 16 times the unit's density, for a VSG low enough to leave the source and cascode room at 1.4 V
+XDK vss vss clamp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * D2, diode through fb
 * One trim unit against D1's eight. Four units left the zero-slope code past 63 (about

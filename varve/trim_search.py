@@ -1,8 +1,9 @@
 """Trim search over the 64 codes of the reference core.
 
 Every code is solved at 27 C and at the 15 temperatures from 0 to 70 C in steps of 5 C.
-The figures are the box coefficient at the best code, the end-point slopes at codes 0, 1,
-63 and the best one, and the reversals and smallest step of VREF over the codes at 27 C.
+The figures are the box coefficient at the best code, its upturn at 70 C over the line
+fitted from 0 to 40 C, the end-point slopes at codes 0, 1, 63 and the best one, and the
+reversals and smallest step of VREF over the codes at 27 C.
 """
 import os
 import re
