@@ -34,23 +34,23 @@ gmin leakage moved VREF
    psrr benches first ran with the default and read VREF 7 mV high; they now set it too.
 
 Stage-2 upturn above 45 C
-   *Seen:* best-code box coefficient of 130.7 ppm/C at tt and 163.9 ppm/C at slow (first
-   trim search). At code 10, tt, VGG2 rose 0.4, 1.2, 3.7 and 10.5 mV above its straight line
-   at 40, 50, 60 and 70 C.
+   *Seen:* best-code box coefficient of 130.7 ppm/C (``trim`` bench, tt), and 163.9 ppm/C
+   at slow in the first CI run.
    *Cause:* junction leakage of the trim bank, confirmed by an A/B of VREF at 70 C with and
    without the junction areas of both stages and the trim (ad, as, pd and ps set to 0). In
    the first cut the drains of all 63 trim units sat on d1, and the node between each off
-   segment and its source switch drew its units' junction leakage through them, so about
-   80 pA left d1 against a D1 branch of 0.8 nA. The A/B read 11.46, 10.55 and 8.18 mV at
-   codes 0, 16 and 63 (tt, ngspice decks kept outside the project).
+   segment and its source switch drew its units' junction leakage through them, all of it
+   out of d1 and s1 against a D1 branch of 0.8 nA. The A/B read 11.46, 10.55 and 8.18 mV
+   at codes 0, 16 and 63 (tt, ngspice decks kept outside the project).
    *Fix:* each segment now sits between two nfet_01v8 switches on its bit, one to d1 and one
-   to s1, and both of its islands are pulled to vdd by a pfet_01v8 on the same bit. An off
-   segment's junctions then leak from the supply, and its switches see VGS of -V(d1) and
-   -V(s1). The D1 branch carries 1.2 nA (three tail units), and the first stage's input pair
-   has two fingers. The ``trim`` bench now reads an upturn of 0.74, 0.85 and 0.63 mV at its
-   best code (tt, slow, fast), within the 1 mV row, and the best-code coefficient is 14.3,
-   15.2 and 13.7 ppm/C. What leaks from the on units is still over the 0.5 mV share at
-   every code but code 0 at fast (next entry).
+   to s1, and both of its islands are pulled up by a pfet_01v8 on the same bit, to a clamp
+   line that a bias unit feeds from the supply (see the entry on supply coupling below).
+   An off segment's junctions then leak from the supply, and its switches see VGS of
+   -V(d1) and -V(s1). The D1 branch carries 1.2 nA (three tail units), and the first
+   stage's input pair has two fingers. The ``trim`` bench now reads an upturn of 0.74, 0.85
+   and 0.63 mV at its best code (tt, slow, fast), within the 1 mV row, and the best-code
+   coefficient is 14.3, 15.2 and 13.7 ppm/C. What leaks from the on units is still over
+   the 0.5 mV share at every code but code 0 at fast (next entry).
 
 Junction leakage share over 0.5 mV
    *Seen:* the ``junctions`` bench (70 C, schematic) reads the shift in mV that the
@@ -69,8 +69,8 @@ Junction leakage share over 0.5 mV
    source island at 70 C (two fingers of 4.8 um), leave d1 and s1 through the on switches.
    One picoampere drawn out of d1 moved VREF by 0.11 mV and one out of s1 by 0.066 mV with
    the first cut's 0.8 nA branch (tt, 70 C, decks kept outside the project), and each on
-   unit now adds about 0.07 mV. The leakage share grows with
-   the code, and no fixed load on the D2 side can balance it at both ends of the range.
+   unit now adds about 0.07 mV. The leakage share grows with the code, and no fixed load
+   on the D2 side can balance it at both ends of the range.
    *Tried:* first, the switched and clamped segments alone, with the first cut's currents:
    1.53, 3.23 and 8.37 mV at codes 0, 16 and 63 (tt, decks kept outside the project).
    Second, narrower units of the same area (two fingers of 2.4 um, L = 4.8 um): 1.15, 2.06
@@ -89,9 +89,9 @@ Junction leakage share over 0.5 mV
    listed in ``signoff/pending``, and the upturn row holds at the best code.
 
 Short PTAT slope of the second stage
-   *Seen:* with the second stage's junction areas at zero, the end-point slope from 0 to
-   70 C at tt was -226, -120 and -16 uV/C at codes 0, 16 and 63, so most mismatch samples
-   put their best code at or past 63.
+   *Seen:* with the junction areas of both stages and the trim at zero, the end-point slope
+   from 0 to 70 C at tt was -234, -128 and -23 uV/C at codes 0, 16 and 63 (decks kept
+   outside the project), so the slope crossed zero only past code 63.
    *Cause:* the log argument of VGG2 was short of one e-fold (about 96 uV/C).
    *Fix:* D2 is one unit against D1's eight base units (four before), which adds about
    133 uV/C, and D6 is 64 um against D5's 80 um, which takes back about 20 uV/C. Both only
@@ -100,16 +100,20 @@ Short PTAT slope of the second stage
    code rose by about 35 mV, to 0.754 V at tt (``whole`` bench).
 
 Supply coupled into VPTAT1 through the off trim units
-   *Seen:* PSRR at 100 Hz of 32.9 to 34.7 dB (``psrr`` bench, 1.4 V, mid code, three
-   corners), against 52 to 60 dB before the trim segments were clamped. The row is taken
-   at mid code and holds, but a copy of the slow deck read 27.2 dB at code 0 and 54.1 dB at
-   code 63, so the specification's 30 dB is missed at low codes.
-   *Cause:* an off segment's islands follow vdd through their pull-ups, and its units' gates
-   sit on VPTAT1, so their gate overlap couples the supply into VPTAT1. The more units are
-   off, the worse the rejection.
-   *Fix:* none yet. Clamping the islands to a filtered copy of vdd, or to another quiet
-   level that keeps both off switches at a negative VGS, would keep the leakage path to the
-   supply and remove the coupling. The ``psrr`` bench should then also run at code 0.
+   *Seen:* with the off islands pulled to vdd itself, PSRR at 100 Hz read 32.9 to 34.7 dB
+   (``psrr`` bench, 1.4 V, mid code, three corners), against 52 to 60 dB before the trim
+   segments were clamped. A copy of the slow deck read 27.2 dB at code 0 and 54.1 dB at
+   code 63, under the specification's 30 dB at low codes.
+   *Cause:* an off segment's islands followed vdd through their pull-ups, and its units'
+   gates sit on VPTAT1, so their gate overlap coupled the supply into VPTAT1. The more
+   units are off, the worse the rejection.
+   *Fix:* the pull-ups' sources sit on a clamp line in varve_nstage, where a bias unit on
+   pg with a cascode on pc feeds a pfet_01v8 diode to vss. The line holds one VSG above
+   vss (0.89 V at slow), away from the supply's ripple, and still carries the islands'
+   leakage from the supply. PSRR at 100 Hz now reads 46.6, 44.9 and 46.4 dB at mid code
+   (``psrr``, tt, slow, fast) and 41.9, 40.6 and 41.2 dB at code 0 (``psrr_code0``, a new
+   project row). The line costs one bias unit, and the supply current at tt is 32.2 nA
+   (``current``).
 
 Stage-1 cascode C1 out of saturation at fast
    *Seen:* the ``headroom`` bench read XC1 of the first stage under its 4VT + 25 mV margin at
@@ -270,27 +274,17 @@ Trim search with clamped islands
    *Seen:* with the islands' voltages copied into the nodesets from code 32, the 27 C
    session of codes 32 to 63 fell back to gmin stepping at nearly every code, and with the
    islands left out the 15 C session did the same, about 7 s a point (tt).
-   *Cause:* an island sits at d1 or s1 with its bit high and at vdd with it low. Copied
-   from another code it starts on the wrong rail, and left out it starts at 0 V.
+   *Cause:* an island sits at d1 or s1 with its bit high and near the supply with it low.
+   Copied from another code it starts on the wrong rail, and left out it starts at 0 V.
    *Fix:* every island starts at the level of the node that it joins when on (d1 for the
-   drain side, s1 for the source side). An off island still reaches vdd, and three codes
-   of the 15 C session took 0.8 s in all. A trim search then took 52 s at tt and about a
-   minute at slow beside a run at fast.
+   drain side, s1 for the source side). An off island still reaches its pull-up level,
+   and three codes of the 15 C session took 0.8 s in all. A trim search then took 52 s at
+   tt and about a minute at slow beside a run at fast.
 
 Settling reference inside a slow tail
    *Seen:* the ``settle`` bench took VREF's final value at 20 ms. A tail that is still
    moving there, such as a floating trim island that discharges through its units' gates
    for tens of milliseconds at 70 C, would pass against it.
    *Fix:* the final value is taken at 100 ms, and the bench prints the drift over the last
-   20 ms and the change after 20 ms.
-
-False operating point at the default abstol
-   *Seen:* one trim-search point (10 C, code 1) in which gmin and source stepping failed
-   returned VREF of 0.8 mV and VPTAT1 of 2.4 mV.
-   *Cause:* ngspice's default abstol of 1 pA accepts a state that is no solution against
-   nanoampere branches.
-   *Fix:* the trim search, the ``junctions`` bench and the ``line``, ``psrr``, ``loops``,
-   ``headroom`` and ``bias`` benches run with abstol = 1e-15. The trim search still fails a
-   point whose nodes are out of order. At 27 C the session of codes 32 to 63 gave the same
-   VREF to the printed digit with either abstol and took the same time.
-
+   20 ms and the change after 20 ms. With the clamped islands the change after 20 ms is
+   5.5 uV at most (slow, 70 C) and the error at 5 ms 0.028 % at most (slow, 0 C).
