@@ -21,10 +21,12 @@ UNIT_NF = 2
 SWITCH_W = 1.0
 SWITCH_L = 0.5
 
-# minimum width, so an on segment's pull-ups add little junction to its islands; at the
-# clamp diode's VSG each still carries a few hundred pA, far above an island's leakage
+# Minimum size, so an on segment's pull-ups add little junction to its islands. At the
+# clamp's VSG each still carries nanoamperes, far above an island's leakage, and with
+# L = 1 um the trim search's Newton fell back to gmin stepping at about half the codes of
+# a session as the off islands settled.
 PULL_UP_W = 0.42
-PULL_UP_L = 1.0
+PULL_UP_L = 0.15
 
 
 def junctions(width, fingers):

@@ -39,7 +39,8 @@ XDK vss vss clamp vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * D2, diode through fb
 * One trim unit against D1's eight. Four units left the zero-slope code past 63 (about
-* 96 uV/C for each e-fold of the ratio), and one unit puts it near code 14 at tt.
+* 96 uV/C for each e-fold of the ratio), and one unit, with D6 below, puts the best code
+* near 14 at tt.
 XD2 out fb s2 vss sky130_fd_pr__nfet_01v8_lvt w=9.6 l=2.4 nf=2 ad=1.392 as=2.784 pd=10.18 ps=20.36
 
 * cross-coupled pairs, D3 six units against three of D4
@@ -73,7 +74,7 @@ XK3 g3 ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps
 XK4 g4 ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * mirror, one unit to four
-* 3 x 2 um units at low density keep m1 high enough for the D1 cascode at 1.4 V, slow
+* 2 x 1 um units at low density keep m1 high enough for the D1 cascode at 1.4 V, slow
 XM1A m1x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1B m1x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM1C m1x m1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

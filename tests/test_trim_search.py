@@ -60,10 +60,11 @@ def test_chains_start_at_room_and_step_outward():
     assert sorted(temp for temp, _ in pairs) == trim_search.TEMPS
 
 
-def test_halves_hold_every_code_once_and_start_at_32_and_0():
-    upper, lower = trim_search.HALVES["upper"], trim_search.HALVES["lower"]
-    assert upper[0] == 32 and lower[0] == 0 and sorted(upper + lower) == list(range(64))
-    assert all(code >> 5 for code in upper) and not any(code >> 5 for code in lower)
+def test_groups_hold_every_code_once_and_keep_the_top_two_bits():
+    groups = list(trim_search.GROUPS.values())
+    assert [codes[0] for codes in groups] == [0, 16, 32, 48]
+    assert sorted(code for codes in groups for code in codes) == list(range(64))
+    assert all(len({code >> 4 for code in codes}) == 1 for codes in groups)
 
 
 def test_gate_levels_and_bit_expressions_follow_the_code():
@@ -159,6 +160,23 @@ def test_nodesets_leave_out_driven_and_internal_nodes_and_put_islands_on(tmp_pat
         ".nodeset v(xcore.xstage2.xtrim.lower0)=0.31",
         ".nodeset v(xcore.xstage2.d1)=0.42",
         ".nodeset v(xcore.xstage2.s1)=0.31",
+    ]
+
+
+def test_islands_whose_bit_stays_low_start_on_the_clamp(tmp_path):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text(
+        "vref = 0.719\nxcore.xstage2.xtrim.upper5 = 0.42\nxcore.xstage2.xtrim.lower0 = 0.9\n"
+        "xcore.xstage2.d1 = 0.42\nxcore.xstage2.s1 = 0.31\nxcore.xstage2.clamp = 0.9\n"
+    )
+    # codes 0 to 31 never set bit 5, and bit 0 changes among them
+    assert trim_search.read_nodesets(str(dump), range(32))[1:3] == [
+        ".nodeset v(xcore.xstage2.xtrim.upper5)=0.9",
+        ".nodeset v(xcore.xstage2.xtrim.lower0)=0.31",
+    ]
+    assert trim_search.read_nodesets(str(dump), [32, 34])[1:3] == [
+        ".nodeset v(xcore.xstage2.xtrim.upper5)=0.42",
+        ".nodeset v(xcore.xstage2.xtrim.lower0)=0.9",
     ]
 
 

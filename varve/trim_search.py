@@ -27,17 +27,22 @@ ANCHOR_TOLERANCE_V = 100e-6
 OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000 abstol=1e-15"
 # Nodes that the bench drives: the code, its bit decoders and gate pins, the temperature.
 DRIVEN = re.compile(r"(code|tnode|vdd|[dg][0-5])")
-# A trim segment's two islands sit at d1 and s1 with its bit high and at vdd with it low.
-# Copied from another code's solution they start on the wrong rail, and left out they
-# start at 0 V: either way Newton failed at nearly every code of a session and fell back
-# to gmin stepping, about 7 s a point (tt, 15 C). Started at the on level, d1 and s1, an
-# off island still reaches vdd, and the same session ran in under a second a code.
-ISLAND = re.compile(r"(.*)\.xtrim\.(upper|lower)[0-5]")
-ISLAND_LEVEL = {"upper": "d1", "lower": "s1"}
+# A trim segment's two islands sit at d1 and s1 with its bit high and on the clamp line
+# with it low. Copied from another code's solution they start on the wrong level, and left
+# out they start at 0 V: either way Newton failed at nearly every code of a session and fell
+# back to gmin stepping, several seconds a point. So an island starts on the clamp line
+# where its bit is low at every code of the session, and at d1 or s1 otherwise, from where
+# an off island still settles.
+ISLAND = re.compile(r"(.*)\.xtrim\.(upper|lower)([0-5])")
+ON_LEVEL = {"upper": "d1", "lower": "s1"}
+OFF_LEVEL = "clamp"
 # Started from code 32, the codes under 32 fell back to gmin stepping at ss (about 9 s a
-# point), and code 32 fell to the dead state at ss, 0 C. So the codes go in two halves by
-# the top bit, and each half starts from the solution at its own first code.
-HALVES = {"upper": list(range(ANCHOR_CODE, CODES)), "lower": list(range(ANCHOR_CODE))}
+# point), and code 32 fell to the dead state at ss, 0 C. In halves by the top bit, the
+# 16-unit segment still changed within a session and fell back at 15 codes of some slow
+# sessions. So the codes go in four groups by the top two bits, and each group starts
+# from the solution at its own first code.
+GROUP = 16
+GROUPS = {f"from{first}": list(range(first, first + GROUP)) for first in range(0, CODES, GROUP)}
 COLUMNS = "v(code) v(tnode) v(vref) v(vctat) v(vptat1)"
 
 
@@ -84,10 +89,17 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
     return "\n".join(lines)
 
 
-def read_nodesets(path):
+def island_level(stage, side, bit, codes):
+    """The node whose voltage a trim island starts from, for a session of these codes."""
+    if codes and not any((code >> bit) & 1 for code in codes):
+        return f"{stage}.{OFF_LEVEL}"
+    return f"{stage}.{ON_LEVEL[side]}"
+
+
+def read_nodesets(path, codes=()):
     """`.nodeset` lines from a `print all` dump, without driven and device-internal nodes.
 
-    Every trim island starts at the level of the stage node that it joins when on.
+    Every trim island starts where it will sit at the session's `codes` (see ISLAND).
     """
     if not os.path.exists(path):
         raise SimulationError(f"{path} was not written")
@@ -113,7 +125,7 @@ def read_nodesets(path):
     for name, volts in values.items():
         island = ISLAND.fullmatch(name)
         if island:
-            level = f"{island.group(1)}.{ISLAND_LEVEL[island.group(2)]}"
+            level = island_level(island.group(1), island.group(2), int(island.group(3)), codes)
             if level not in values:
                 raise SimulationError(f"{path} holds {name} but no voltage of {level}")
             volts = values[level]
@@ -200,7 +212,7 @@ def chains():
 
 # A DC sweep of the core falls back to gmin stepping at every point (about 2800 Newton
 # iterations), so each point is an operating point started from the solution at the
-# nearest temperature already solved, one ngspice session a temperature and half.
+# nearest temperature already solved, one ngspice session a temperature and group.
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -208,7 +220,7 @@ def main():
     root = os.getcwd()
 
     def session(name, temp, codes, start=None, dump=None):
-        nodesets = read_nodesets(os.path.join(folder, start)) if start else ()
+        nodesets = read_nodesets(os.path.join(folder, start), codes) if start else ()
         data = f"{name}.txt"
         # wrdata appends, so nothing of an earlier run may stay in the folder
         for old in (data, dump):
@@ -218,20 +230,21 @@ def main():
         return read_session(os.path.join(folder, data), temp, codes, vdd)
 
     # From no starting point: ngspice's gmin stepping finds the working point at code 32
-    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE], dump=f"nodes{ROOM}_upper.txt")
-    by_temp = {ROOM: session("trim_room_upper", ROOM, HALVES["upper"], start=f"nodes{ROOM}_upper.txt")}
+    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE], dump=f"nodes{ROOM}_anchor.txt")
+    by_temp = {ROOM: {}}
+    for group, codes in GROUPS.items():
+        by_temp[ROOM].update(
+            session(f"trim_room_{group}", ROOM, codes, start=f"nodes{ROOM}_anchor.txt",
+                    dump=f"nodes{ROOM}_{group}.txt")
+        )
     check_anchor(anchor[ANCHOR_CODE][0], by_temp[ROOM][ANCHOR_CODE][0])
-    by_temp[ROOM].update(
-        session("trim_room_lower", ROOM, HALVES["lower"], start=f"nodes{ROOM}_upper.txt",
-                dump=f"nodes{ROOM}_lower.txt")
-    )
     room = [by_temp[ROOM][code][0] for code in range(CODES)]
     for temp, start in chains():
         by_temp[temp] = {}
-        for half, codes in HALVES.items():
+        for group, codes in GROUPS.items():
             by_temp[temp].update(
-                session(f"trim_{temp}c_{half}", temp, codes, start=f"nodes{start}_{half}.txt",
-                        dump=f"nodes{temp}_{half}.txt")
+                session(f"trim_{temp}c_{group}", temp, codes, start=f"nodes{start}_{group}.txt",
+                        dump=f"nodes{temp}_{group}.txt")
             )
     sweeps = {code: (TEMPS, [by_temp[temp][code][0] for temp in TEMPS]) for code in range(CODES)}
     figures = analyse(sweeps, room)
