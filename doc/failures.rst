@@ -273,13 +273,17 @@ Measure of an expression in a control loop
 Trim search with clamped islands
    *Seen:* with the islands' voltages copied into the nodesets from code 32, the 27 C
    session of codes 32 to 63 fell back to gmin stepping at nearly every code, and with the
-   islands left out the 15 C session did the same, about 7 s a point (tt).
-   *Cause:* an island sits at d1 or s1 with its bit high and near the supply with it low.
-   Copied from another code it starts on the wrong rail, and left out it starts at 0 V.
-   *Fix:* every island starts at the level of the node that it joins when on (d1 for the
-   drain side, s1 for the source side). An off island still reaches its pull-up level,
-   and three codes of the 15 C session took 0.8 s in all. A trim search then took 52 s at
-   tt and about a minute at slow beside a run at fast.
+   islands left out the 15 C session did the same, about 7 s a point (tt). Once the
+   islands hung on the clamp line, sessions that started every island at d1 or s1 fell
+   back at 15 to 31 codes, and a run took 5.3 minutes at tt.
+   *Cause:* an island sits at d1 or s1 with its bit high and on its pull-up level with it
+   low. Copied from another code it starts on the wrong level, and left out it starts at
+   0 V. An off island also settles slowly behind a weak pull-up: with L = 1 um the pull-ups
+   run near threshold at the clamp's VSG.
+   *Fix:* the pull-ups are 0.42/0.15 um, the codes are solved in four groups by their top
+   two bits, and an island starts on the clamp line where its bit is low at every code of
+   the group, and at d1 or s1 otherwise. No session then fell back apart from the anchor,
+   and a run took 74 s at tt beside a run at slow (68 s), and 72 s at fast.
 
 Settling reference inside a slow tail
    *Seen:* the ``settle`` bench took VREF's final value at 20 ms. A tail that is still
