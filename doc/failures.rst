@@ -49,8 +49,10 @@ Stage-2 upturn above 45 C
    -V(d1) and -V(s1). The D1 branch carries 1.2 nA (three tail units), and the first
    stage's input pair has two fingers. The ``trim`` bench now reads an upturn of 0.74, 0.85
    and 0.63 mV at its best code (tt, slow, fast), within the 1 mV row, and the best-code
-   coefficient is 14.3, 15.2 and 13.7 ppm/C. What leaks from the on units is still over
-   the 0.5 mV share at every code but code 0 at fast (next entry).
+   coefficient is 14.3, 15.2 and 13.7 ppm/C. Over 16 mismatch samples a corner the
+   coefficient reads 11.2 to 21.2 ppm/C, the best code 8 to 23, with no reversal
+   (``trim`` bench, 48 samples). What leaks from the on units is still over the 0.5 mV
+   share at every code but code 0 at fast (next entry).
 
 Junction leakage share over 0.5 mV
    *Seen:* the ``junctions`` bench (70 C, schematic) reads the shift in mV that the
