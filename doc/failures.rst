@@ -34,14 +34,88 @@ gmin leakage moved VREF
    psrr benches first ran with the default and read VREF 7 mV high; they now set it too.
 
 Stage-2 upturn above 45 C
-   *Seen:* best-code box coefficient of 130 ppm/C (first trim search, tt) against the
-   stretch row's 60 ppm/C. The second stage's VGG2 rose 6.7 mV every 10 C up to 40 C and
-   then 7.0, 7.4, 8.9 and 12.7 mV.
-   *Cause:* not confirmed. The likely one is leakage that grows exponentially with
-   temperature against the nano-ampere bias of the second stage: the D1 bank and the 63
-   trim units hold hundreds of square micrometres of junction on d1 and s1.
-   *Fix:* none yet beyond the D1 fingers that share their drain, which halve the drain
-   junction. The row stays unmet and listed in ``signoff/pending``.
+   *Seen:* best-code box coefficient of 130.7 ppm/C (``trim`` bench, tt), and 163.9 ppm/C
+   at slow in the first CI run.
+   *Cause:* junction leakage of the trim bank, confirmed by an A/B of VREF at 70 C with and
+   without the junction areas of both stages and the trim (ad, as, pd and ps set to 0). In
+   the first cut the drains of all 63 trim units sat on d1, and the node between each off
+   segment and its source switch drew its units' junction leakage through them, all of it
+   out of d1 and s1 against a D1 branch of 0.8 nA. The A/B read 11.46, 10.55 and 8.18 mV
+   at codes 0, 16 and 63 (tt, ngspice decks kept outside the project).
+   *Fix:* each segment now sits between two nfet_01v8 switches on its bit, one to d1 and one
+   to s1, and both of its islands are pulled up by a pfet_01v8 on the same bit, to a clamp
+   line that a bias unit feeds from the supply (see the entry on supply coupling below).
+   An off segment's junctions then leak from the supply, and its switches see VGS of
+   -V(d1) and -V(s1). The D1 branch carries 1.2 nA (three tail units), and the first
+   stage's input pair has two fingers. The ``trim`` bench now reads an upturn of 0.74, 0.85
+   and 0.63 mV at its best code (tt, slow, fast), within the 1 mV row, and the best-code
+   coefficient is 14.3, 15.2 and 13.7 ppm/C. Over 16 mismatch samples a corner the
+   coefficient reads 11.2 to 21.2 ppm/C, the best code 8 to 23, with no reversal
+   (``trim`` bench, 48 samples). What leaks from the on units is still over the 0.5 mV
+   share at every code but code 0 at fast (next entry).
+
+Junction leakage share over 0.5 mV
+   *Seen:* the ``junctions`` bench (70 C, schematic) reads the shift in mV that the
+   junction areas of both stages and the trim cause in VREF:
+
+   ====== ======= ======= =======
+   Corner Code 0  Code 16 Code 63
+   ====== ======= ======= =======
+   tt     0.55    1.69    5.09
+   slow   0.65    1.98    5.99
+   fast   0.48    1.48    4.45
+   ====== ======= ======= =======
+
+   against 0.5 mV.
+   *Cause:* an on unit's own junctions, 0.32 pA on its drain island and 1.08 pA on its
+   source island at 70 C (two fingers of 4.8 um), leave d1 and s1 through the on switches.
+   One picoampere drawn out of d1 moved VREF by 0.11 mV and one out of s1 by 0.066 mV with
+   the first cut's 0.8 nA branch (tt, 70 C, decks kept outside the project), and each on
+   unit now adds about 0.07 mV. The leakage share grows with the code, and no fixed load
+   on the D2 side can balance it at both ends of the range.
+   *Tried:* first, the switched and clamped segments alone, with the first cut's currents:
+   1.53, 3.23 and 8.37 mV at codes 0, 16 and 63 (tt, decks kept outside the project).
+   Second, narrower units of the same area (two fingers of 2.4 um, L = 4.8 um): 1.15, 2.06
+   and 4.78 mV, but at a quarter of the W/L the bench copy of ``headroom`` read 14.1 mV on
+   the tail at slow and 16.3 mV on D3 at fast, against 25 mV. So the margin went into
+   current instead: with the D1 branch at 1.5 times its current (tail, D3, D4, M1, M2, C1,
+   C2 and the D1 cascode scaled with it) the A/B read 1.22, 2.35 and 5.76 mV, and the tail
+   at slow and D3 at fast kept 27.0 and 25.2 mV. Third, fingers. The kit's junctions leak
+   mostly along the diffusion edge away from the gate, so the first stage's 140 um input
+   pair got two fingers (its share went from 0.65 mV to 0.01 mV at code 8), and trim units
+   of four fingers leaked 1.10 pA against 1.40 pA. The table above has the two-finger
+   units: four fingers of 2.4 um raised VGS of D1 by about 3 mV in the kit's models and
+   left the tail at slow and D3 at fast 0.6 and 1.3 mV short of the headroom rows.
+   *Fix:* none that fits. The on units' leakage is set by their area, which the carry
+   fixes, and by the branch current, which the headroom fixes. The row stays unmet and
+   listed in ``signoff/pending``, and the upturn row holds at the best code.
+
+Short PTAT slope of the second stage
+   *Seen:* with the junction areas of both stages and the trim at zero, the end-point slope
+   from 0 to 70 C at tt was -234, -128 and -23 uV/C at codes 0, 16 and 63 (decks kept
+   outside the project), so the slope crossed zero only past code 63.
+   *Cause:* the log argument of VGG2 was short of one e-fold (about 96 uV/C).
+   *Fix:* D2 is one unit against D1's eight base units (four before), which adds about
+   133 uV/C, and D6 is 64 um against D5's 80 um, which takes back about 20 uV/C. Both only
+   move s2 and VREF. The ``trim`` bench reads its best code at 14, 10 and 17 (tt, slow,
+   fast), with a slope range of 112.2 and 163.4 uV/C below and above it at tt. VREF at mid
+   code rose by about 35 mV, to 0.754 V at tt (``whole`` bench).
+
+Supply coupled into VPTAT1 through the off trim units
+   *Seen:* with the off islands pulled to vdd itself, PSRR at 100 Hz read 32.9 to 34.7 dB
+   (``psrr`` bench, 1.4 V, mid code, three corners), against 52 to 60 dB before the trim
+   segments were clamped. A copy of the slow deck read 27.2 dB at code 0 and 54.1 dB at
+   code 63, under the specification's 30 dB at low codes.
+   *Cause:* an off segment's islands followed vdd through their pull-ups, and its units'
+   gates sit on VPTAT1, so their gate overlap coupled the supply into VPTAT1. The more
+   units are off, the worse the rejection.
+   *Fix:* the pull-ups' sources sit on a clamp line in varve_nstage, where a bias unit on
+   pg with a cascode on pc feeds a pfet_01v8 diode to vss. The line holds one VSG above
+   vss (0.89 V at slow), away from the supply's ripple, and still carries the islands'
+   leakage from the supply. PSRR at 100 Hz now reads 46.6, 44.9 and 46.4 dB at mid code
+   (``psrr``, tt, slow, fast) and 41.9, 40.6 and 41.2 dB at code 0 (``psrr_code0``, a new
+   project row). The line costs one bias unit, and the supply current at tt is 32.2 nA
+   (``current``).
 
 Stage-1 cascode C1 out of saturation at fast
    *Seen:* the ``headroom`` bench read XC1 of the first stage under its 4VT + 25 mV margin at
@@ -197,6 +271,29 @@ Measure of an expression in a control loop
    *Cause:* ``par()`` is not read by ``meas`` in a control section.
    *Fix:* the difference is made a vector with ``let`` first, and each measure is removed
    after use so a later failed measure cannot reuse its value.
+
+Trim search with clamped islands
+   *Seen:* with the islands' voltages copied into the nodesets from code 32, the 27 C
+   session of codes 32 to 63 fell back to gmin stepping at nearly every code, and with the
+   islands left out the 15 C session did the same, about 7 s a point (tt). Once the
+   islands hung on the clamp line, sessions that started every island at d1 or s1 fell
+   back at 15 to 31 codes, and a run took 5.3 minutes at tt.
+   *Cause:* an island sits at d1 or s1 with its bit high and on its pull-up level with it
+   low. Copied from another code it starts on the wrong level, and left out it starts at
+   0 V. An off island also settles slowly behind a weak pull-up: with L = 1 um the pull-ups
+   run near threshold at the clamp's VSG.
+   *Fix:* the pull-ups are 0.42/0.15 um, the codes are solved in four groups by their top
+   two bits, and an island starts on the clamp line where its bit is low at every code of
+   the group, and at d1 or s1 otherwise. No session then fell back apart from the anchor,
+   and a run took 74 s at tt beside a run at slow (68 s), and 72 s at fast.
+
+Settling reference inside a slow tail
+   *Seen:* the ``settle`` bench took VREF's final value at 20 ms. A tail that is still
+   moving there, such as a floating trim island that discharges through its units' gates
+   for tens of milliseconds at 70 C, would pass against it.
+   *Fix:* the final value is taken at 100 ms, and the bench prints the drift over the last
+   20 ms and the change after 20 ms. With the clamped islands the change after 20 ms is
+   5.5 uV at most (slow, 70 C) and the error at 5 ms 0.028 % at most (slow, 0 C).
 
 Layout
 ------

@@ -30,6 +30,8 @@ def test_best_code_and_slopes(best):
     assert figures["slope_below_uv_per_c"] == pytest.approx(8 * best, rel=1e-6)
     assert figures["slope_above_uv_per_c"] == pytest.approx(8 * (63 - best), rel=1e-6)
     assert figures["slope_step0_uv_per_c"] == pytest.approx(8, rel=1e-6)
+    # the bow ends 1.905 mV under its own 0 to 40 C line at 70 C, whatever the slope
+    assert figures["upturn_mv"] == pytest.approx(-40 / 21, abs=1e-6)
     # only the 1 mV bow is left at the best code: a factor of 2 either way fails
     assert figures["tc_ppm"] == pytest.approx(BOW_V / figures["vref_best_v"] / 70 * 1e6, rel=0.02)
 
@@ -58,10 +60,11 @@ def test_chains_start_at_room_and_step_outward():
     assert sorted(temp for temp, _ in pairs) == trim_search.TEMPS
 
 
-def test_halves_hold_every_code_once_and_start_at_32_and_0():
-    upper, lower = trim_search.HALVES["upper"], trim_search.HALVES["lower"]
-    assert upper[0] == 32 and lower[0] == 0 and sorted(upper + lower) == list(range(64))
-    assert all(code >> 5 for code in upper) and not any(code >> 5 for code in lower)
+def test_groups_hold_every_code_once_and_keep_the_top_two_bits():
+    groups = list(trim_search.GROUPS.values())
+    assert [codes[0] for codes in groups] == [0, 16, 32, 48]
+    assert sorted(code for codes in groups for code in codes) == list(range(64))
+    assert all(len({code >> 4 for code in codes}) == 1 for codes in groups)
 
 
 def test_gate_levels_and_bit_expressions_follow_the_code():
@@ -142,18 +145,46 @@ def test_dead_point_in_a_session_fails(tmp_path):
         trim_search.read_session(str(path), 5, [32], 1.8)
 
 
-def test_nodesets_leave_out_driven_internal_and_segment_nodes(tmp_path):
+def test_nodesets_leave_out_driven_and_internal_nodes_and_put_islands_on(tmp_path):
     dump = tmp_path / "nodes.txt"
     dump.write_text(
         "bg0#branch = 0.0\ncode = 3.2e+01\nd5 = 1.8\ng5 = 1.8\ntnode = 27\nvdd = 1.8\n"
-        "vref = 7.19e-01\nxcore.xbias.nc = 4.1e-01\nxcore.xstage2.xtrim.seg5 = 2.1e-01\n"
+        "vref = 7.19e-01\nxcore.xbias.nc = 4.1e-01\nxcore.xstage2.xtrim.upper5 = 4.1e-01\n"
+        "xcore.xstage2.xtrim.lower0 = 1.8\nxcore.xstage2.d1 = 4.2e-01\nxcore.xstage2.s1 = 3.1e-01\n"
         "m.xcore.xbias.xmnc1.msky130_fd_pr__nfet_01v8#body = 0.0\n"
     )
-    assert trim_search.read_nodesets(str(dump), segments=False) == [
+    assert trim_search.read_nodesets(str(dump)) == [
         ".nodeset v(vref)=0.719",
         ".nodeset v(xcore.xbias.nc)=0.41",
+        ".nodeset v(xcore.xstage2.xtrim.upper5)=0.42",
+        ".nodeset v(xcore.xstage2.xtrim.lower0)=0.31",
+        ".nodeset v(xcore.xstage2.d1)=0.42",
+        ".nodeset v(xcore.xstage2.s1)=0.31",
     ]
-    assert trim_search.read_nodesets(str(dump))[-1] == ".nodeset v(xcore.xstage2.xtrim.seg5)=0.21"
+
+
+def test_islands_whose_bit_stays_low_start_on_the_clamp(tmp_path):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text(
+        "vref = 0.719\nxcore.xstage2.xtrim.upper5 = 0.42\nxcore.xstage2.xtrim.lower0 = 0.9\n"
+        "xcore.xstage2.d1 = 0.42\nxcore.xstage2.s1 = 0.31\nxcore.xstage2.clamp = 0.9\n"
+    )
+    # codes 0 to 31 never set bit 5, and bit 0 changes among them
+    assert trim_search.read_nodesets(str(dump), range(32))[1:3] == [
+        ".nodeset v(xcore.xstage2.xtrim.upper5)=0.9",
+        ".nodeset v(xcore.xstage2.xtrim.lower0)=0.31",
+    ]
+    assert trim_search.read_nodesets(str(dump), [32, 34])[1:3] == [
+        ".nodeset v(xcore.xstage2.xtrim.upper5)=0.42",
+        ".nodeset v(xcore.xstage2.xtrim.lower0)=0.9",
+    ]
+
+
+def test_an_island_without_its_stage_node_fails(tmp_path):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text("vref = 0.719\nxcore.xstage2.xtrim.lower3 = 1.8\nxcore.xstage2.d1 = 0.42\n")
+    with pytest.raises(SimulationError):
+        trim_search.read_nodesets(str(dump))
 
 
 @pytest.mark.parametrize("text", ["vref = 0.7x19\n", "vref 0.719\n", "xcore.nc = 0.4\n", ""])

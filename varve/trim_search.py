@@ -1,14 +1,15 @@
 """Trim search over the 64 codes of the reference core.
 
 Every code is solved at 27 C and at the 15 temperatures from 0 to 70 C in steps of 5 C.
-The figures are the box coefficient at the best code, the end-point slopes at codes 0, 1,
-63 and the best one, and the reversals and smallest step of VREF over the codes at 27 C.
+The figures are the box coefficient at the best code, its upturn at 70 C over the line
+fitted from 0 to 40 C, the end-point slopes at codes 0, 1, 63 and the best one, and the
+reversals and smallest step of VREF over the codes at 27 C.
 """
 import os
 import re
 import sys
 
-from varve.measure import box_tc_ppm, best_code, reversals, smallest_step
+from varve.measure import box_tc_ppm, best_code, reversals, smallest_step, upturn_mv
 from varve.spicerun import SimulationError, read_columns, run_deck
 
 CODES = 64
@@ -20,17 +21,28 @@ ANCHOR_CODE = 32
 # Newton stops within reltol (70 uV at 0.7 V), while another mismatch draw moves VREF by mV.
 ANCHOR_TOLERANCE_V = 100e-6
 # reltol = 1e-4 holds VREF to tens of microvolts on nodes of about 1e8 Ohm, and itl1 gives
-# Newton room before ngspice falls back to gmin stepping.
-OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000"
+# Newton room before ngspice falls back to gmin stepping. abstol of 1 fA, because the
+# default 1 pA accepted a dead state (VREF 0.8 mV) at one point after failed gmin and
+# source stepping.
+OPTIONS = ".option gmin=1e-15 reltol=1e-4 itl1=2000 abstol=1e-15"
 # Nodes that the bench drives: the code, its bit decoders and gate pins, the temperature.
 DRIVEN = re.compile(r"(code|tnode|vdd|[dg][0-5])")
-# The node between a trim segment and its switch sits near s1 with the switch on and near
-# the drain with it off. Started from code 32, the codes under 32 fell back to gmin
-# stepping at ss (about 9 s a point), and code 32 without these nodes fell to the dead
-# state at ss, 0 C. So the codes go in two halves by the top bit, and each half starts
+# A trim segment's two islands sit at d1 and s1 with its bit high and on the clamp line
+# with it low. Copied from another code's solution they start on the wrong level, and left
+# out they start at 0 V: either way Newton failed at nearly every code of a session and fell
+# back to gmin stepping, several seconds a point. So an island starts on the clamp line
+# where its bit is low at every code of the session, and at d1 or s1 otherwise, from where
+# an off island still settles.
+ISLAND = re.compile(r"(.*)\.xtrim\.(upper|lower)([0-5])")
+ON_LEVEL = {"upper": "d1", "lower": "s1"}
+OFF_LEVEL = "clamp"
+# Started from code 32, the codes under 32 fell back to gmin stepping at ss (about 9 s a
+# point), and code 32 fell to the dead state at ss, 0 C. In halves by the top bit, the
+# 16-unit segment still changed within a session and fell back at 15 codes of some slow
+# sessions. So the codes go in four groups by the top two bits, and each group starts
 # from the solution at its own first code.
-SEGMENT = re.compile(r".*\.xtrim\.seg[0-5]")
-HALVES = {"upper": list(range(ANCHOR_CODE, CODES)), "lower": list(range(ANCHOR_CODE))}
+GROUP = 16
+GROUPS = {f"from{first}": list(range(first, first + GROUP)) for first in range(0, CODES, GROUP)}
 COLUMNS = "v(code) v(tnode) v(vref) v(vctat) v(vptat1)"
 
 
@@ -77,14 +89,21 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
     return "\n".join(lines)
 
 
-def read_nodesets(path, segments=True):
+def island_level(stage, side, bit, codes):
+    """The node whose voltage a trim island starts from, for a session of these codes."""
+    if codes and not any((code >> bit) & 1 for code in codes):
+        return f"{stage}.{OFF_LEVEL}"
+    return f"{stage}.{ON_LEVEL[side]}"
+
+
+def read_nodesets(path, codes=()):
     """`.nodeset` lines from a `print all` dump, without driven and device-internal nodes.
 
-    With `segments` false the trim segment nodes are left out as well.
+    Every trim island starts where it will sit at the session's `codes` (see ISLAND).
     """
     if not os.path.exists(path):
         raise SimulationError(f"{path} was not written")
-    lines = []
+    values = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
             if not line.strip():
@@ -97,11 +116,20 @@ def read_nodesets(path, segments=True):
                 raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}") from None
             if not equals or not name:
                 raise SimulationError(f"{path}:{number} is not 'node = value': {line.strip()}")
-            if "#" in name or DRIVEN.fullmatch(name) or (not segments and SEGMENT.fullmatch(name)):
+            if "#" in name or DRIVEN.fullmatch(name):
                 continue
-            lines.append(f".nodeset v({name})={volts:.10g}")
-    if not any(line.startswith(".nodeset v(vref)=") for line in lines):
+            values[name] = volts
+    if "vref" not in values:
         raise SimulationError(f"{path} holds no voltage of vref")
+    lines = []
+    for name, volts in values.items():
+        island = ISLAND.fullmatch(name)
+        if island:
+            level = island_level(island.group(1), island.group(2), int(island.group(3)), codes)
+            if level not in values:
+                raise SimulationError(f"{path} holds {name} but no voltage of {level}")
+            volts = values[level]
+        lines.append(f".nodeset v({name})={volts:.10g}")
     return lines
 
 
@@ -161,6 +189,7 @@ def analyse(sweeps, room):
         "slope_below_uv_per_c": ends[best] - ends[0],
         "slope_above_uv_per_c": ends[CODES - 1] - ends[best],
         "slope_step0_uv_per_c": ends[1] - ends[0],
+        "upturn_mv": upturn_mv(*sweeps[best]),
         "min_step_uv": step * 1e6,
         "min_step_code": step_code,
         "vref_best_v": room[best],
@@ -183,15 +212,15 @@ def chains():
 
 # A DC sweep of the core falls back to gmin stepping at every point (about 2800 Newton
 # iterations), so each point is an operating point started from the solution at the
-# nearest temperature already solved, one ngspice session a temperature and half.
+# nearest temperature already solved, one ngspice session a temperature and group.
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     root = os.getcwd()
 
-    def session(name, temp, codes, start=None, segments=True, dump=None):
-        nodesets = read_nodesets(os.path.join(folder, start), segments) if start else ()
+    def session(name, temp, codes, start=None, dump=None):
+        nodesets = read_nodesets(os.path.join(folder, start), codes) if start else ()
         data = f"{name}.txt"
         # wrdata appends, so nothing of an earlier run may stay in the folder
         for old in (data, dump):
@@ -201,20 +230,21 @@ def main():
         return read_session(os.path.join(folder, data), temp, codes, vdd)
 
     # From no starting point: ngspice's gmin stepping finds the working point at code 32
-    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE], dump=f"nodes{ROOM}_upper.txt")
-    by_temp = {ROOM: session("trim_room_upper", ROOM, HALVES["upper"], start=f"nodes{ROOM}_upper.txt")}
+    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE], dump=f"nodes{ROOM}_anchor.txt")
+    by_temp = {ROOM: {}}
+    for group, codes in GROUPS.items():
+        by_temp[ROOM].update(
+            session(f"trim_room_{group}", ROOM, codes, start=f"nodes{ROOM}_anchor.txt",
+                    dump=f"nodes{ROOM}_{group}.txt")
+        )
     check_anchor(anchor[ANCHOR_CODE][0], by_temp[ROOM][ANCHOR_CODE][0])
-    by_temp[ROOM].update(
-        session("trim_room_lower", ROOM, HALVES["lower"], start=f"nodes{ROOM}_upper.txt",
-                segments=False, dump=f"nodes{ROOM}_lower.txt")
-    )
     room = [by_temp[ROOM][code][0] for code in range(CODES)]
     for temp, start in chains():
         by_temp[temp] = {}
-        for half, codes in HALVES.items():
+        for group, codes in GROUPS.items():
             by_temp[temp].update(
-                session(f"trim_{temp}c_{half}", temp, codes, start=f"nodes{start}_{half}.txt",
-                        dump=f"nodes{temp}_{half}.txt")
+                session(f"trim_{temp}c_{group}", temp, codes, start=f"nodes{start}_{group}.txt",
+                        dump=f"nodes{temp}_{group}.txt")
             )
     sweeps = {code: (TEMPS, [by_temp[temp][code][0] for temp in TEMPS]) for code in range(CODES)}
     figures = analyse(sweeps, room)
