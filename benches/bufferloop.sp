@@ -22,8 +22,14 @@ vvptat vptat_src 0 0.6
 rvptat vptat_src vptat1 10meg
 cvptat vptat1 0 5p
 
+* keeper off, from one loop current on a copy of the core's pg diode
+ipg pg 0 1.9n
+xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 xmux vdd 0 vref vctat vptat1 inp s0 s0b 0 vdd 0 vdd varve_mux
+xkeeper vdd 0 pg inp 0 0 varve_keeper
 xbuf vdd 0 inp fb out en en_b varve_buffer
+cwire_inp inp 0 5f
 
 * loop break
 * The gate of the fb input draws no current, so a series voltage probe

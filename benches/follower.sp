@@ -6,19 +6,26 @@ vsup vdd 0 {vdd}
 * logic lines
 * Each switched line is a hold level in series with a test-mode pulse (20 us to 420 us,
 * 2 ns edges), so the DC and ac analyses after the transient raise the hold with alter.
+* The edges keep the order of varve_ctrl: the keeper lets go and the enable rises at
+* 20 us, the gate closes 5 ns later, and at 420 us the gate opens 5 ns before the
+* keeper takes over and the enable falls.
 ven_hold en_a 0 dc 0
-ven_step en_drive en_a pwl(0 0 20u 0 20.002u {vdd} 420u {vdd} 420.002u 0)
+ven_step en_drive en_a pwl(0 0 20u 0 20.002u {vdd} 420.005u {vdd} 420.007u 0)
 ren en_drive en 1k
 venb_top en_b_t 0 {vdd}
 venb_hold en_b_t en_b_a dc 0
-venb_step en_b_a en_b_drive pwl(0 0 20u 0 20.002u {vdd} 420u {vdd} 420.002u 0)
+venb_step en_b_a en_b_drive pwl(0 0 20u 0 20.002u {vdd} 420.005u {vdd} 420.007u 0)
 renb en_b_drive en_b 1k
+vkeep_top keep_t 0 {vdd}
+vkeep_hold keep_t keep_a dc 0
+vkeep_step keep_a keep_drive pwl(0 0 20u 0 20.002u {vdd} 420.005u {vdd} 420.007u 0)
+rkeep keep_drive hold 1k
 vs0_hold s0_a 0 dc 0
-vs0_step s0_drive s0_a pwl(0 0 20u 0 20.002u {vdd} 420u {vdd} 420.002u 0)
+vs0_step s0_drive s0_a pwl(0 0 20.005u 0 20.007u {vdd} 420u {vdd} 420.002u 0)
 rs0 s0_drive s0 1k
 vs0b_top s0b_t 0 {vdd}
 vs0b_hold s0b_t s0b_a dc 0
-vs0b_step s0b_a s0b_drive pwl(0 0 20u 0 20.002u {vdd} 420u {vdd} 420.002u 0)
+vs0b_step s0b_a s0b_drive pwl(0 0 20.005u 0 20.007u {vdd} 420u {vdd} 420.002u 0)
 rs0b s0b_drive s0b 1k
 vs1_hold s1_drive 0 dc 0
 rs1 s1_drive s1 1k
@@ -41,8 +48,14 @@ vvptat vptat_src 0 0.55
 rvptat vptat_src vptat1 10meg
 cvptat vptat1 0 5p
 
+* keeper, from one loop current on a copy of the core's pg diode
+ipg pg 0 1.9n
+xpg pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 xmux vdd 0 vref_mux vctat vptat1 inp s0 s0b s1 s1b s2 s2b varve_mux
+xkeeper vdd 0 pg inp hold 0 varve_keeper
 xbuf vdd 0 inp fb out en en_b varve_buffer
+cwire_inp inp 0 5f
 
 * loop closed at DC, broken only for the ac loop gain
 vprobe fb out dc 0 ac 1
@@ -50,9 +63,6 @@ vprobe fb out dc 0 ac 1
 * tester load
 cl out 0 100p
 rl out 0 1meg
-
-* inp discharged, as after power-up
-.ic v(inp)=0
 
 .control
 set num_threads=1
@@ -67,7 +77,8 @@ meas tran supply_current avg i(vsup) from=380u to=418u
 let supply = -supply_current*1e6
 echo "supply_ua = $&supply"
 meas tran inp_charge integ i(vsense_ref) from=20u to=200u
-let inp_cap = inp_charge/0.75*1e12
+meas tran inp_kept find v(inp) at=19u
+let inp_cap = inp_charge/(0.75 - inp_kept)*1e12
 echo "inp_cap_pf = $&inp_cap"
 meas tran vref_before find v(vref) at=19u
 meas tran vref_low min v(vref) from=20u to=60u
@@ -88,6 +99,7 @@ let logic_level = v(vdd)
 set logic_high = $&logic_level
 alter ven_hold dc = $logic_high
 alter venb_hold dc = $logic_high
+alter vkeep_hold dc = $logic_high
 alter vs0_hold dc = $logic_high
 alter vs0b_hold dc = $logic_high
 dc vvref 0.2 0.9 5m

@@ -1,31 +1,35 @@
-* VREF move 1 ms after entering or leaving test mode, each probe, from each earlier probe level
+* VREF move 1 ms after entering or leaving test mode and after each probe change
 .include spice/varve_nstage.spice
 .include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 .option gmin=1e-15 method=gear
 
-* Four entries per run. Three runs rotate the order, so every probe is entered
-* once with the buffer input still near 0 V after power-up, and once from each
-* other probe's level.
-.param first=2 second=0 third=1 fourth=2
-.param low0={first-2*floor(first/2)} low1={floor(first/2)}
-.param mid0={second-2*floor(second/2)} mid1={floor(second/2)}
-.param late0={third-2*floor(third/2)} late1={floor(third/2)}
-.param last0={fourth-2*floor(fourth/2)} last1={floor(fourth/2)}
+* Probe a is entered 5 ms after power-up, then changed directly to b, c, a, c,
+* b and a again, 1 ms apart, so each probe is reached from each other one. Test
+* mode is left at 12 ms, and b and c are each entered after 5 ms off and left
+* 1 ms later. With the keeper, inp sits at the keeper level at every entry from
+* off, after power-up as after a long time off. The power-up is most of the run
+* time, so one run takes all events, and a, b and c can be rotated with --at.
+.param first=1 second=0 third=2
+.param a0={first-2*floor(first/2)} a1={floor(first/2)}
+.param b0={second-2*floor(second/2)} b1={floor(second/2)}
+.param c0={third-2*floor(third/2)} c1={floor(third/2)}
 
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vdd 1
 
+* pins: code 32, 1 ns edges
 vtrim_high trim_high 0 pwl(0 0 10u {vdd})
 vlow pin_low 0 0
-vtest test_drive 0 pwl(0 0 5m 0 5.00001m {vdd} 6m {vdd} 6.00001m 0
-+ 7m 0 7.00001m {vdd} 8m {vdd} 8.00001m 0 9m 0 9.00001m {vdd} 10m {vdd} 10.00001m 0
-+ 11m 0 11.00001m {vdd} 12m {vdd} 12.00001m 0)
-vsel0 sel0_drive 0 pwl(0 {low0*vdd} 6.5m {low0*vdd} 6.50001m {mid0*vdd}
-+ 8.5m {mid0*vdd} 8.50001m {late0*vdd} 10.5m {late0*vdd} 10.50001m {last0*vdd})
-vsel1 sel1_drive 0 pwl(0 {low1*vdd} 6.5m {low1*vdd} 6.50001m {mid1*vdd}
-+ 8.5m {mid1*vdd} 8.50001m {late1*vdd} 10.5m {late1*vdd} 10.50001m {last1*vdd})
+vtest test_drive 0 pwl(0 0 5m 0 5.000001m {vdd} 12m {vdd} 12.000001m 0
++ 17m 0 17.000001m {vdd} 18m {vdd} 18.000001m 0 23m 0 23.000001m {vdd} 24m {vdd} 24.000001m 0)
+vsel0 sel0_drive 0 pwl(0 {a0*vdd} 6m {a0*vdd} 6.000001m {b0*vdd} 7m {b0*vdd} 7.000001m {c0*vdd}
++ 8m {c0*vdd} 8.000001m {a0*vdd} 9m {a0*vdd} 9.000001m {c0*vdd} 10m {c0*vdd} 10.000001m {b0*vdd}
++ 11m {b0*vdd} 11.000001m {a0*vdd} 14.5m {a0*vdd} 14.500001m {b0*vdd} 20.5m {b0*vdd} 20.500001m {c0*vdd})
+vsel1 sel1_drive 0 pwl(0 {a1*vdd} 6m {a1*vdd} 6.000001m {b1*vdd} 7m {b1*vdd} 7.000001m {c1*vdd}
++ 8m {c1*vdd} 8.000001m {a1*vdd} 9m {a1*vdd} 9.000001m {c1*vdd} 10m {c1*vdd} 10.000001m {b1*vdd}
++ 11m {b1*vdd} 11.000001m {a1*vdd} 14.5m {a1*vdd} 14.500001m {b1*vdd} 20.5m {b1*vdd} 20.500001m {c1*vdd})
 rtrim0 pin_low trim0 1k
 rtrim1 pin_low trim1 1k
 rtrim2 pin_low trim2 1k
@@ -48,69 +52,22 @@ xquiet vdd 0 vref_quiet vctat_quiet vptat1_quiet pg_quiet trim0 trim1 trim2 trim
 .save v(vref) v(vref_quiet)
 .control
 set num_threads=1
+tran 2u 25m 0 20u
+let shift = v(vref) - v(vref_quiet)
 let worst_mv = 0
-
-* run 1: probes 2, 0, 1, 2
-tran 2u 13m 0 20u
-let shift = v(vref) - v(vref_quiet)
-foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3
+foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3 17e-3 18e-3 23e-3 24e-3
   let before_t = $event - 1e-6
   let after_t = $event + 0.999e-3
   meas tran before find shift at=$&before_t
   meas tran after find shift at=$&after_t
-  let move_mv = abs(after - before) * 1e3
+  let move_mv = (after - before) * 1e3
   echo "event at $event s: VREF moved $&move_mv mV"
-  if move_mv > worst_mv
-    let worst_mv = move_mv
+  if abs(move_mv) > worst_mv
+    let worst_mv = abs(move_mv)
   end
   * a measure that fails next time must not leave this one's value behind
   unlet before after
 end
-
-* run 2: probes 0, 1, 2, 0
-alterparam first = 0
-alterparam second = 1
-alterparam third = 2
-alterparam fourth = 0
-reset
-tran 2u 13m 0 20u
-let shift = v(vref) - v(vref_quiet)
-foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3
-  let before_t = $event - 1e-6
-  let after_t = $event + 0.999e-3
-  meas tran before find shift at=$&before_t
-  meas tran after find shift at=$&after_t
-  let move_mv = abs(after - before) * 1e3
-  echo "event at $event s: VREF moved $&move_mv mV"
-  if move_mv > worst_mv
-    let worst_mv = move_mv
-  end
-  * a measure that fails next time must not leave this one's value behind
-  unlet before after
-end
-
-* run 3: probes 1, 2, 0, 1
-alterparam first = 1
-alterparam second = 2
-alterparam third = 0
-alterparam fourth = 1
-reset
-tran 2u 13m 0 20u
-let shift = v(vref) - v(vref_quiet)
-foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3
-  let before_t = $event - 1e-6
-  let after_t = $event + 0.999e-3
-  meas tran before find shift at=$&before_t
-  meas tran after find shift at=$&after_t
-  let move_mv = abs(after - before) * 1e3
-  echo "event at $event s: VREF moved $&move_mv mV"
-  if move_mv > worst_mv
-    let worst_mv = move_mv
-  end
-  * a measure that fails next time must not leave this one's value behind
-  unlet before after
-end
-
 echo "vref_move_mv = $&worst_mv"
 .endc
 .end

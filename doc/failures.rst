@@ -115,11 +115,51 @@ VREF move on entering test mode
    1.35 mV on VPTAT1; held at VCTAT + 77 mV, 0.09 mV on VCTAT and 0.93 mV on VPTAT1; the
    same with the input pair halved to 20/0.35 and 5 fF of probe wire, 0.20 mV on VCTAT,
    under 0.01 mV on VREF and 0.29 mV on VPTAT1.
-   *Fix:* not built. The second attempt points to a keeper that holds inp near
-   VCTAT + 80 mV while the buffer is off, from a diode fed by a copy of the loop current,
-   with the half-width pair and the mux placed at the buffer. That needs the pg line out
-   of varve_core and a new always-on branch of about 2 nA, an architecture change that
-   goes through review first. The row stays unmet and listed in ``signoff/pending``.
+   *Fix:* varve_keeper holds the follower input while the test path is off, and
+   varve_ctrl orders its switches against the mux gates with kit delay cells. The
+   ``testmode`` bench then read 0.31 mV at tt, 0.36 mV at slow and 0.29 mV at fast over
+   entries after power-up and after 5 ms off, direct changes between every two probes and
+   every exit (schematic). The entries that follow record what it took.
+
+VPTAT1 entry from a keeper level near VCTAT
+   *Seen:* with one keeper level at VCTAT + 78 mV, entering VPTAT1 from off drew 3.9, 6.4
+   and 9.0 fC out of a VPTAT1 held at 0.55, 0.65 and 0.75 V (block deck with the logic,
+   mux, keeper and follower, tt, kept outside the project). At the core's own VPTAT1 of
+   0.51 V the ``testmode`` bench read -0.35 mV at tt and -0.56 mV at slow for that entry,
+   about 0.08 mV a femtocoulomb, so the top of VPTAT1's range would have missed.
+   *Cause:* the follower input's 25 fF times the step from the keeper level.
+   *Fix:* a second level about 210 mV above VCTAT, from four 0.6/20 nMOS in series on their
+   own loop current, serves VPTAT1. Its step above the low level is PTAT, as VPTAT1's is.
+   The VPTAT1 entry then read -0.02 mV at tt and -0.11 mV at slow, and -0.24 and -0.26 mV
+   once the mux nMOS had been narrowed (Kick of a direct probe change, below).
+
+Keeper window too short at slow
+   *Seen:* on a direct change from VCTAT to VPTAT1 at ss, 1.4 V, 0 C the follower input
+   rose only from 0.354 to 0.398 V towards a high level of 0.588 V before the VPTAT1 gate
+   closed (``order`` bench deck at slow with node prints, kept outside the project).
+   *Cause:* the keeper was on for about 1 ns, and its nfet_01v8 switch with the source at
+   0.59 V and the gate at 1.4 V sat below threshold.
+   *Fix:* nfet_01v8_lvt switches and a window of six delay cells between taps 1 and 2. The
+   input then reached 0.553 V in the same deck.
+
+Kick of a direct probe change after the keeper
+   *Seen:* ``testmode`` bench worst moves of 0.56 mV at tt and 0.64 mV at slow, all on
+   direct changes, while entries from off stayed under 0.35 mV.
+   *Cause:* the channel charge of the mux nMOS (W = 1 um) on turn-on and turn-off, of which
+   a direct change brings both, and the follower, which on a change is already running and
+   takes back less charge than when it starts from off.
+   *Fix:* the mux nMOS at W = 0.42 um, about half the channel charge. The bench then read
+   0.31 mV at tt, 0.47 mV at slow and 0.29 mV at fast.
+
+Delay cell that leaks at ss
+   *Seen:* ``current`` bench 258 nA at slow against 20.9 nA before the delay chains, and an
+   operating point of one sky130_fd_sc_hd__dlygate4sd3_1 drew 6.0 nA at ss, 1.4 V, 0 C and
+   55.9 nA at ss, 1.4 V, 70 C (0.01 nA at tt).
+   *Cause:* its pfet_01v8_hvt of 0.42/0.5 um carries 6 nA with a VSG of 0 V in the kit's ss
+   model. clkdlybuf4s50_1, clkdlybuf4s25_1, dlygate4sd1_1, dlygate4sd2_1 and the
+   dlymetal6s cells drew under 0.01 nA in the same deck.
+   *Fix:* the chains use sky130_fd_sc_hd__clkdlybuf4s50_1. The bench then read 23.7 nA at
+   slow.
 
 Benches and tools
 -----------------
@@ -191,6 +231,20 @@ Measure at the end of a sweep
    *Cause:* a ``find ... at=`` on the first point of a DC sweep can fall just outside it.
    *Fix:* the bench reads the first and last points of the sweep and checks their supply
    values.
+
+Follower input net named probe
+   *Seen:* a deck could not read ``v(xtop.probe)``: 'no such vector', although the
+   operating point listed the node.
+   *Fix:* the net is named ``inp`` in varve_top, as the follower's port.
+
+Test-path order where a gate conducts below threshold
+   *Seen:* the first ``order`` bench at slow paired the wrong edges, because the VREF gate
+   counted as off in test mode.
+   *Cause:* at ss, 1.4 V the lvt nMOS of the VREF gate has a VGS of 0.65 V against a
+   threshold of about 0.67 V with its source near VREF, and the pMOS is further off, so the
+   gate passes VREF below threshold.
+   *Fix:* a switch counts as conducting from 0.2 V below its threshold. This makes every
+   overlap and margin figure err towards finding an overlap.
 
 Measure of an expression in a control loop
    *Seen:* ``testmode`` bench: 'no such vector as par(...)'.

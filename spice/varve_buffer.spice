@@ -25,8 +25,8 @@ XB7 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 p
 XB6 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, leaves the XP units about 0.2 V
 
 * input pair
-XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ deep weak inversion, 14 um2 bounds the charge on inp
-XM2 x2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ same as XM1
+XM1 x1 inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ deep weak inversion, 7 um2 bounds the charge on inp
+XM2 x2 fb tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as XM1
 XT tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, saturated with under 0.1 V
 
 * folded cascode
