@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before design work started, by reviewers who saw only the
 specification and the plan. Each finding below was shown with a failing case.
-A second review of the plan later added three cases (R1 to R3). The last column
-names the bench or project row in ``signoff/varve.toml`` that covers the case;
-where a case is not covered yet it is listed in ``signoff/pending``.
+A second review of the plan later added three cases (R1 to R3). The first cut was then
+reviewed from its netlists and the data of its own trim search, and the revised plan
+by one more reviewer, which added cases 12 to 18. The last column names the bench or
+project row in ``signoff/varve.toml`` that covers the case; where a case is not
+covered yet it is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +135,81 @@ where a case is not covered yet it is listed in ``signoff/pending``.
        worst error against the selected core node.
      - ``testpin_each_probe`` row at every corner; the planted fault with swapped
        mux gates fails it
+   * - 12
+     - tt, best code 10. VGG2 rises 10.5 mV above its straight line at 70 C
+       (0.4, 1.2 and 3.7 mV at 40, 50 and 60 C), three times every 10 C, from
+       about 80 pA of junction leakage out of d1 against a 0.8 nA branch. The
+       best-code coefficient is 131 to 164 ppm/C.
+     - blocker
+     - Each trim segment cut from d1 and s1 by a switch at each end, its islands
+       clamped while off, the D1 branch raised to 1.2 nA, and the first stage's
+       input pair in two fingers.
+     - ``trim_upturn`` row (within 1 mV at the best code); the A/B of junction
+       areas at codes 0, 16 and 63 in the ``junctions`` bench, whose
+       ``junction_share`` row is still over its 0.5 mV and listed
+   * - 13
+     - tt, junction areas zeroed. The end-point slope is -226, -120 and
+       -16 uV/C at codes 0, 16 and 63, so without the upturn most samples put
+       their best code at or past 63.
+     - blocker
+     - D2 of one unit against D1's eight (about 133 uV/C more), with D6 at
+       0.8 of D5 to bring the best code near the log centre.
+     - ``trim`` bench: ``trim_span`` and ``trim_span_mismatch``, and the
+       ``trim_slope_below`` and ``trim_slope_above`` rows
+   * - 14
+     - Every corner. Entering test mode on VCTAT with inp left at VREF's level
+       kicks VCTAT by 28 mV, and VREF is still 2.1 to 2.6 mV off 1 ms later.
+     - major
+     - A keeper holds the follower input while no mux gate conducts, at about
+       VCTAT + 80 mV for VCTAT and VREF and about VCTAT + 210 mV for VPTAT1, the
+       input pair is halved, the mux nMOS are 0.42 um wide, and the mux and
+       keeper sit at the follower. One level near VCTAT alone left about 9 fC
+       on VPTAT1 at entry.
+     - ``testmode`` bench (``test_mode_step``): each probe entered after
+       power-up, from each other probe and after 5 ms off, and left, every
+       corner
+   * - 15
+     - One trim-search point (10 C, code 1): gmin and source stepping fail and
+       the transient operating point returns VREF of 0.8 mV, which the default
+       abstol of 1 pA accepts.
+     - major
+     - The trim search and the core's operating-point and DC benches run with
+       abstol = 1e-15, and the trim search still fails a point whose nodes are
+       out of order.
+     - ``trim`` bench at every corner and sample with no failed point
+   * - 16
+     - 70 C, best code 16. Off islands cut at both ends but left floating still
+       draw their leakage through the two off switches, about 3 mV of upturn.
+     - major
+     - Each island of an off segment is pulled up while its bit is low, so its
+       junctions leak from the supply side and both switches see a negative VGS.
+     - ``junctions`` bench and ``trim_upturn`` row
+   * - 17
+     - 10 us ramp, mid code, 70 C. A floating island discharges through its
+       units' gates for about 27 ms, and the settle bench took its final value
+       at 20 ms, inside that tail.
+     - major
+     - Islands clamped (case 16), and the final value taken at 100 ms.
+     - ``settle`` bench at 0 and 70 C, every corner, which prints the drift over
+       its last 20 ms
+   * - 18
+     - ss, 1.4 V, entering test mode. The plain decode closes the mux gate 0.3 to
+       0.5 ns before the keeper lets go, so the keeper's charge lands on the
+       probed node.
+     - minor
+     - Each request runs down twelve kit delay cells instantiated in the RTL.
+       A gate closes at tap 3 and opens as soon as its request drops, and the
+       keeper conducts only between tap 1 of a dropped request and tap 2 of a
+       new one.
+     - ``order`` bench: ``keeper_order`` and ``switch_break_before_make`` (0 ns)
+       at every corner, ``keeper_order_margin`` (1 ns) at slow
+   * - 19
+     - Code 0, 1.4 V. With the off islands pulled up to vdd itself, their units'
+       gate overlap carries the supply into VPTAT1: PSRR at 100 Hz of 27.2 dB at
+       slow against the specification's 30 dB, and 32.9 dB at mid code.
+     - major
+     - The pull-ups go to a quiet clamp line, one pMOS VSG above vss, fed by a
+       cascoded bias unit. Found in the second stage's own runs after the
+       revision and reviewed with the test path's keeper (case 20 on).
+     - ``psrr_100hz_code0`` row at every corner, beside ``psrr_100hz`` at mid
+       code
