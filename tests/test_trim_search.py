@@ -180,6 +180,18 @@ def test_islands_whose_bit_stays_low_start_on_the_clamp(tmp_path):
     ]
 
 
+def test_islands_of_the_flat_extraction_take_their_own_stage_nodes(tmp_path):
+    dump = tmp_path / "nodes.txt"
+    dump.write_text(
+        "vref = 0.719\nxcore.xstage2_xtrim_upper5 = 0.9\nxcore.xstage2_xtrim_lower1 = 0.2\n"
+        "xcore.xstage2_d1 = 0.42\nxcore.xstage2_s1 = 0.31\nxcore.xstage2_clamp = 0.9\n"
+    )
+    assert trim_search.read_nodesets(str(dump), [33, 37])[1:3] == [
+        ".nodeset v(xcore.xstage2_xtrim_upper5)=0.42",
+        ".nodeset v(xcore.xstage2_xtrim_lower1)=0.9",
+    ]
+
+
 def test_an_island_without_its_stage_node_fails(tmp_path):
     dump = tmp_path / "nodes.txt"
     dump.write_text("vref = 0.719\nxcore.xstage2.xtrim.lower3 = 1.8\nxcore.xstage2.d1 = 0.42\n")

@@ -15,10 +15,27 @@ LEAKY = ("varve_pstage", "varve_trim", "varve_nstage")
 JUNCTION = re.compile(r"\b(ad|as|pd|ps)=[0-9.eE+-]+")
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
 ENDS = re.compile(r"^\.ends\b", re.IGNORECASE)
+# In the flat extraction the stages' nets keep their instance as a prefix, and the stages'
+# outputs are ports of the core.
+STAGE_NET = re.compile(r"(xstage[12]_\S+|vptat1|vref)")
+
+
+def on_stage(line):
+    """A flat device line whose drain or source is a net of either stage."""
+    fields = line.split()
+    return (len(fields) > 4 and fields[0][0] in "xXmM"
+            and any(STAGE_NET.fullmatch(net) for net in (fields[1], fields[3])))
 
 
 def without_junctions(text, names=LEAKY):
-    """The netlist with ad, as, pd and ps set to 0 inside the named subcircuits only."""
+    """The netlist with ad, as, pd and ps set to 0 on both stages and the trim.
+
+    A schematic has them as the named subcircuits. An extraction holds the core flat,
+    so there the devices whose drain or source is on a stage net are taken instead.
+    """
+    hierarchical = any(
+        (match := SUBCKT.match(line)) and match.group(1) in names for line in text.splitlines()
+    )
     lines = []
     inside = None
     for line in text.splitlines():
@@ -27,7 +44,7 @@ def without_junctions(text, names=LEAKY):
             inside = match.group(1)
         elif ENDS.match(line):
             inside = None
-        if inside in names:
+        if (inside in names) if hierarchical else (inside is not None and on_stage(line)):
             line = JUNCTION.sub(lambda found: found.group(1) + "=0", line)
         lines.append(line)
     return "\n".join(lines) + "\n"

@@ -32,8 +32,9 @@ DRIVEN = re.compile(r"(code|tnode|vdd|[dg][0-5])")
 # out they start at 0 V: either way Newton failed at nearly every code of a session and fell
 # back to gmin stepping, several seconds a point. So an island starts on the clamp line
 # where its bit is low at every code of the session, and at d1 or s1 otherwise, from where
-# an off island still settles.
-ISLAND = re.compile(r"(.*)\.xtrim\.(upper|lower)([0-5])")
+# an off island still settles. The schematic names an island xstage2.xtrim.upper0 and the
+# flat extraction xstage2_xtrim_upper0, and d1, s1 and clamp follow the same pattern.
+ISLAND = re.compile(r"(.*?)([._])xtrim[._](upper|lower)([0-5])")
 ON_LEVEL = {"upper": "d1", "lower": "s1"}
 OFF_LEVEL = "clamp"
 # Started from code 32, the codes under 32 fell back to gmin stepping at ss (about 9 s a
@@ -89,11 +90,11 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
     return "\n".join(lines)
 
 
-def island_level(stage, side, bit, codes):
+def island_level(stage, side, bit, codes, separator="."):
     """The node whose voltage a trim island starts from, for a session of these codes."""
     if codes and not any((code >> bit) & 1 for code in codes):
-        return f"{stage}.{OFF_LEVEL}"
-    return f"{stage}.{ON_LEVEL[side]}"
+        return f"{stage}{separator}{OFF_LEVEL}"
+    return f"{stage}{separator}{ON_LEVEL[side]}"
 
 
 def read_nodesets(path, codes=()):
@@ -125,7 +126,8 @@ def read_nodesets(path, codes=()):
     for name, volts in values.items():
         island = ISLAND.fullmatch(name)
         if island:
-            level = island_level(island.group(1), island.group(2), int(island.group(3)), codes)
+            stage, separator, side, bit = island.groups()
+            level = island_level(stage, side, int(bit), codes, separator)
             if level not in values:
                 raise SimulationError(f"{path} holds {name} but no voltage of {level}")
             volts = values[level]
