@@ -7,7 +7,7 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic trim layout layout-png test sim check clean
+.PHONY: all logic trim layout layout-png test sim check crossings clean
 
 all: logic trim
 
@@ -59,6 +59,11 @@ check: all layout test
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# Shortest benches at the crossings of the ranges, run once outside CI; doc/crossings.rst
+# keeps the results.
+crossings: all layout
+	scripts/crossings.sh
 
 clean:
 	rm -rf build
