@@ -210,6 +210,36 @@ covered yet it is listed in ``signoff/pending``.
      - major
      - The pull-ups go to a quiet clamp line, one pMOS VSG above vss, fed by a
        cascoded bias unit. Found in the second stage's own runs after the
-       revision and reviewed with the test path's keeper (case 20 on).
+       revision, and reviewed with the test path's keeper (cases 20 and 21).
      - ``psrr_100hz_code0`` row at every corner, beside ``psrr_100hz`` at mid
        code
+   * - 20
+     - Test mode, a gap in a request shorter than the delay chain: test_en drops
+       for 0.6 to 5 ns, or probe_sel goes 2, 3, 2 within 1 ns. The gate closes
+       again as soon as the request returns while the keeper has already taken
+       over, so both conduct for up to three cells (0.71 to 0.79 ns at tt, 1.74
+       to 1.95 ns at slow). Two 2 ns drops 20 ns apart move VREF 1.20 mV at
+       1 ms (tt).
+     - minor
+     - GAP_FIX
+     - GAP_COVER
+   * - 21
+     - Place and route of the logic. The stock flow's global placement runs
+       remove_buffers, which took all 39 delay cells out of the synthesised
+       netlist, so the order would rest on gate delays again (case 18).
+     - major
+     - The flow script marks the delay cells dont_touch (with it all 39 were
+       kept in the same OpenROAD run), and the order bench runs on the routed
+       netlist.
+     - Not built yet: the logic's flow comes with its own rows, and the item is
+       listed in ``signoff/pending``
+
+The review of the clamp line and the keeper also worked these cases through and found
+that they hold: the islands sit on the clamp line, at least 0.2 V above d1 and s1, at
+every corner and at ss and ff with 1.4 and 1.95 V at 0 and 70 C; the twelve pull-ups
+draw 89 pA at ff, 1.95 V, 70 C against a 2.24 nA clamp feed; the islands follow the clamp
+from about 100 us after a 10 us ramp and VREF settles within 0.044 % at 5 ms; the clamp
+moves 0.164 V/V with the supply and ``psrr_code0`` still reads 39.5 dB at ss, 1.4 V,
+70 C; the keeper's levels sit 72 to 89 mV above VCTAT and 32 to 47 mV above VPTAT1; the
+order keeps 1.79 ns at ff, 1.4 V, 70 C; a two-bit change of probe_sel only pulses
+another request for the skew; and the logic leaks 6.5 pA to 2.1 nA from slow to fast.
