@@ -56,10 +56,13 @@ XD4A s2 g4 tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.1 ad=0.29 as=0.29 pd=2.5
 XD4B s2 g4 tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XD4C s2 g4 tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2.1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wide and short for the lowest VSG, and the largest fall with temperature, which keeps VDS(D3) flat
-XD5 vss s1 p5 p5 sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* Five fingers of 16 um, as drawn. Narrower fingers raise VDS(D3) and leave less for the tail:
+* ten of 8 um kept 23.0 mV on the tail at slow, against 25 mV (headroom bench).
+XD5 vss s1 p5 p5 sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=5 ad=13.92 as=13.92 pd=97.74 ps=97.74
 * D6 at 0.8 of D5 takes back about 20 uV/C of the slope that one D2 unit adds, so the best
 * code sits near the middle of the log range at tt (it only moves s2 and out)
-XD6 vss s2 p6 p6 sky130_fd_pr__pfet_01v8 w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6
+* four fingers of 16 um, two on either side of D5
+XD6 vss s2 p6 p6 sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74
 
 * followers
 * three bias units each, so VGS(F3) lifts the gate of D3 enough for a positive VDS
@@ -70,6 +73,8 @@ XF4A vdd p6 g4 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 XF4B vdd p6 g4 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF4C vdd p6 g4 vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * half a bias unit each, about 1 nA
+* Kept whole: two 0.5/16 halves in parallel carry 17 % more at ss and took the tail at slow
+* to 22.7 mV (headroom bench), against 25 mV.
 XK3 g3 ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XK4 g4 ng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -96,8 +101,12 @@ XC2 out pc m2x vdd sky130_fd_pr__pfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=
 
 * D5 and D6 bias
 * one bias unit each on pg, never copied from M1, so the stage has no zero-current state
-XM3 m3x pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 m4x pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each is two 1/16 halves in parallel, the same W/L and model bin as one 1/8 unit, so the
+* layout can cross M3 with M4.
+XM3A m3x pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3B m3x pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4A m4x pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B m4x pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * four times the unit's density
 XC3 p5 pc m3x vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC4 p6 pc m4x vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

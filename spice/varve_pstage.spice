@@ -7,25 +7,29 @@ XT tail pg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.
 
 * input pair, D1 carries four times the current of D2
 * very wide and short, because VSG(D2) + VSD(D4) must leave 0.12 V of tail above vptat1 at ss, 1.4 V, 0 C
-* Two fingers share the drain. Each drain then borders the gate on both long edges, and its
-* junction leakage at 70 C moved VREF 0.6 mV less (one finger: +0.65 mV against no junctions).
-XD1 m1 vin s1 s1 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=2 ad=20.3 as=40.6 pd=140.6 ps=281.2
-XD2 out fb s2 s2 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=2 ad=20.3 as=40.6 pd=140.6 ps=281.2
+* Ten fingers of 14 um, as drawn, so each drain strip borders the gate on both long edges.
+* Two such fingers moved VREF at 70 C 0.6 mV less than one did through their junction
+* leakage (one finger: +0.65 mV against no junctions).
+XD1 m1 vin s1 s1 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=10 ad=20.3 as=24.36 pd=142.9 ps=171.5
+XD2 out fb s2 s2 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=10 ad=20.3 as=24.36 pd=142.9 ps=171.5
 
 * cross-coupled pairs
 * L sets VSD(D4) = VSG(D4) - VGS(D6), which falls by 40 mV from ss 0 C to ff 70 C, so it sits near 0.14 V at ff 70 C
+* One 5 um finger each. Two fingers of 2.5 um left VSD(D4) 12.5 mV over 4VT at fast
+* (headroom bench), so the pair is not split.
 XD3 s1 g3 tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.55 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XD4 s2 g4 tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.55 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * seven units against one give the third log term and lift vptat1 for the second stage
-XD5A vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XD5B vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XD5C vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XD5D vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XD5E vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XD5F vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XD5G vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* each unit two fingers of 5 um, as drawn, so D6 sits in the middle of D5's fourteen
+XD5A vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XD5B vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XD5C vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XD5D vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XD5E vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XD5F vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XD5G vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * one unit, wide and short for a low VGS that keeps the M4 cascode out of triode at ff 70 C
-XD6 vdd s2 g4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD6 vdd s2 g4 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * mirror, four units to one
 * L=20 units run at the bias unit's current density, so the low-voltage cascode keeps 0.15 V on them
@@ -41,8 +45,12 @@ XC2 out nc m2x vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * D5 and D6 bias
 * one bias unit each on ng, never copied from M1, so the stage has no zero-current state
-XM3 m3x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 m4x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Each is two 1/16 halves in parallel, the same W/L and model bin as one 1/8 unit, so the
+* layout can cross M3 with M4.
+XM3A m3x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM3B m3x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4A m4x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4B m4x ng vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * cascodes at the unit's size
 XC3 g3 nc m3x vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XC4 g4 nc m4x vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
