@@ -3,8 +3,9 @@
 # Cells are {name kind w l nf gates columns}. w is the width of one finger, gates is
 # one net or one net per finger, and columns lists the nf+1 diffusion strips from the
 # left. A cell named dummy has every terminal on its rail. Rows run from the bottom
-# up, each a kind (n, or p for pMOS) and groups of {well cells}; pMOS groups with a
-# well other than vdd get a well of their own.
+# up, each a kind (n, or p for pMOS) and groups of {well cells}. A pMOS group with a
+# well other than vdd, or any group in an nMOS row whose well is not vss, gets a well
+# of its own.
 
 set kinds {n nfet_01v8 nl nfet_01v8_lvt p pfet_01v8}
 set ports {vdd vss vref vctat vptat1 pg gate0 gate1 gate2 gate3 gate4 gate5}
@@ -13,38 +14,71 @@ set ports {vdd vss vref vctat vptat1 pg gate0 gate1 gate2 gate3 gate4 gate5}
 set unit {nl 4.8 2.4 2}
 set members {
     {d1   8  vptat1 n_d1 n_s1}
-    {seg0 1  vptat1 n_d1 t_seg0}
-    {seg1 2  vptat1 n_d1 t_seg1}
-    {seg2 4  vptat1 n_d1 t_seg2}
-    {seg3 8  vptat1 n_d1 t_seg3}
-    {seg4 16 vptat1 n_d1 t_seg4}
-    {seg5 32 vptat1 n_d1 t_seg5}
-    {d2   4  vref   vref n_s2}
+    {seg0 1  vptat1 t_u0 t_l0}
+    {seg1 2  vptat1 t_u1 t_l1}
+    {seg2 4  vptat1 t_u2 t_l2}
+    {seg3 8  vptat1 t_u3 t_l3}
+    {seg4 16 vptat1 t_u4 t_l4}
+    {seg5 32 vptat1 t_u5 t_l5}
+    {d2   1  vref   vref n_s2}
 }
 set array_rows 5
 
-# segment switches: name kind w l gate drain source
+# segment switches and island pull-ups: name kind w l gate drain source
 set switches {
-    {xs0 n 1 0.5 gate0 t_seg0 n_s1}
-    {xs1 n 1 0.5 gate1 t_seg1 n_s1}
-    {xs2 n 1 0.5 gate2 t_seg2 n_s1}
-    {xs3 n 1 0.5 gate3 t_seg3 n_s1}
-    {xs4 n 1 0.5 gate4 t_seg4 n_s1}
-    {xs5 n 1 0.5 gate5 t_seg5 n_s1}
+    {xsd0 n 1 0.5 gate0 n_d1 t_u0}
+    {xss0 n 1 0.5 gate0 t_l0 n_s1}
+    {xsd1 n 1 0.5 gate1 n_d1 t_u1}
+    {xss1 n 1 0.5 gate1 t_l1 n_s1}
+    {xsd2 n 1 0.5 gate2 n_d1 t_u2}
+    {xss2 n 1 0.5 gate2 t_l2 n_s1}
+    {xsd3 n 1 0.5 gate3 n_d1 t_u3}
+    {xss3 n 1 0.5 gate3 t_l3 n_s1}
+    {xsd4 n 1 0.5 gate4 n_d1 t_u4}
+    {xss4 n 1 0.5 gate4 t_l4 n_s1}
+    {xsd5 n 1 0.5 gate5 n_d1 t_u5}
+    {xss5 n 1 0.5 gate5 t_l5 n_s1}
+    {xpd0 p 0.42 0.15 gate0 t_u0 n_clamp}
+    {xps0 p 0.42 0.15 gate0 t_l0 n_clamp}
+    {xpd1 p 0.42 0.15 gate1 t_u1 n_clamp}
+    {xps1 p 0.42 0.15 gate1 t_l1 n_clamp}
+    {xpd2 p 0.42 0.15 gate2 t_u2 n_clamp}
+    {xps2 p 0.42 0.15 gate2 t_l2 n_clamp}
+    {xpd3 p 0.42 0.15 gate3 t_u3 n_clamp}
+    {xps3 p 0.42 0.15 gate3 t_l3 n_clamp}
+    {xpd4 p 0.42 0.15 gate4 t_u4 n_clamp}
+    {xps4 p 0.42 0.15 gate4 t_l4 n_clamp}
+    {xpd5 p 0.42 0.15 gate5 t_u5 n_clamp}
+    {xps5 p 0.42 0.15 gate5 t_l5 n_clamp}
 }
 
-# nMOS rows, bottom up, above the trim array. The nMOS segment switches take the
-# place of SWITCHES, and pMOS ones fill the last pMOS row (PULLUPS), which is left
-# out while empty. Rows 6 to 8 hold the first stage's mirror as a cross, M2 in the
-# middle of four M1 units.
+# nMOS rows, bottom up, above the trim array. The bias loop's 8/8 devices stand in row
+# 2 as single 8 um fingers, MN1 beside MN2, because split fingers fall in another model
+# bin. The followers and the second stage's sinks form a 3 x 3 square over rows 3 to 5,
+# each follower once in every row and column. M3 against M4 of the first stage is a
+# 2 x 2 cross over rows 3 and 4, and its mirror a cross over the last three rows, M2 in
+# the middle of four M1 units with dummies at both ends of the middle row.
 set nmos_rows {
     {n {{vss {
-        {dummy nl 1 2 1}
-        {xd34_2 nl 1 2 6 {n_g3 n_g3 n_g4 n_g4 n_g3 n_g3} {n_tail n_s1 n_tail n_s2 n_tail n_s1 n_tail}}
-        {dummy nl 1 2 1}
-        {dummy n 1 8 1}
-        {xf34_2 n 1 8 6 {n_p5 n_p6 n_p6 n_p5 n_p5 n_p6} {n_g3 vdd n_g4 vdd n_g3 vdd n_g4}}
-        {dummy n 1 8 1}
+        {dummy nl 1 2.1 1}
+        {xd34a_2 nl 1 2.1 2 {n_g3 n_g4} {n_s1 n_tail n_s2}}
+        {xd34b_2 nl 1 2.1 2 n_g3 {n_tail n_s1 n_tail}}
+        {xd4_2 nl 1 2.1 1 n_g4 {n_tail n_s2}}
+        {xd34c_2 nl 1 2.1 2 n_g3 {n_tail n_s1 n_tail}}
+        {xd34d_2 nl 1 2.1 2 {n_g4 n_g3} {n_s2 n_tail n_s1}}
+        {dummy nl 1 2.1 1}
+        {xt_2 n 1 8 3 ng {n_tail vss n_tail vss}}
+        {xdc_2 nl 2.25 1.5 1 n_p5 {n_m1 n_d1}}
+        {xmng n 1 8 1 ng {ng vss}}
+    }}}}
+    {n {{vss {
+        {dummy n 8 8 1}
+        {xmnp n 8 8 1 vctat {pc vss}}
+        {xmnda n 8 8 1 vctat {b_nd vss}}
+        {xmn1 n 8 8 1 vctat {b_n1 vss}}
+        {xmn2 n 8 8 1 vctat {vss vctat}}
+        {xmndb n 8 8 1 vctat {vss b_nd}}
+        {dummy n 8 8 1}
         {dummy n 5 1 1}
         {xd56_1 n 5 1 16 {p_s1 p_s1 p_s1 p_s1 p_s1 p_s1 p_s1 p_s2 p_s2 p_s1 p_s1 p_s1 p_s1 p_s1 p_s1 p_s1}
             {p_g3 vdd p_g3 vdd p_g3 vdd p_g3 vdd p_g4 vdd p_g3 vdd p_g3 vdd p_g3 vdd p_g3}}
@@ -53,74 +87,111 @@ set nmos_rows {
         {xmhold n 5 5 1 u_hold {vss vss}}
     }}}}
     {n {{vss {
-        {dummy n 0.5 8 1}
-        {xk34_2 n 0.5 8 2 ng {n_g3 vss n_g4}}
-        {dummy n 0.5 8 1}
-        {xt_2 n 1 8 2 ng {n_tail vss n_tail}}
-        {xdc_2 nl 1.5 1.5 1 n_p5 {n_m1 n_d1}}
-        {xmng n 1 8 1 ng {ng vss}}
-        SWITCHES
-    }}}}
-    {n {{vss {
-        {dummy n 4 8 1}
-        {xmn2a n 4 8 1 vctat {vctat vss}}
-        {xmn1 n 4 8 2 vctat {vss b_n1 vss}}
-        {xmn2b n 4 8 1 vctat {vss vctat}}
-        {dummy n 4 8 1}
-        {xmnd n 4 8 4 vctat {vss b_nd vss b_nd vss}}
-        {xmnp n 4 8 2 vctat {vss pc vss}}
-    }}}}
-    {n {{vss {
-        {xmnn_e n 0.6 20 3 nc {b_mnn12 b_mnn13 b_mnn14 nc}}
-        {dummy n 1 8 1}
-        {xm34_1 n 1 8 2 ng {p_m3x vss p_m4x}}
-        {dummy n 1 8 1}
-        {xmnc1 n 1 8 1 nc {pg b_n1}}
-        {xmncd n 1 8 1 nc {b_mrg b_nd}}
-    }}}}
-    {n {{vss {
-        {xmnn_d n 0.6 20 3 nc {b_mnn9 b_mnn10 b_mnn11 b_mnn12}}
-        {xc2_1 n 1 20 1 nc {vptat1 p_m2x}}
+        {xf3a n 1 8 1 n_p5 {vdd n_g3}}
+        {xk3 n 0.5 8 1 ng {n_g3 vss}}
+        {xf4a n 1 8 1 n_p6 {vdd n_g4}}
+        {xm34a_1 n 1 16 2 ng {p_m3x vss p_m4x}}
         {xc1_1 n 1 8 1 nc {p_m1 p_m1x}}
         {xc3_1 n 1 8 1 nc {p_g3 p_m3x}}
         {xc4_1 n 1 8 1 nc {p_g4 p_m4x}}
+        {xc2_1 n 1 20 1 nc {vptat1 p_m2x}}
     }}}}
     {n {{vss {
-        {xmnn_c n 0.6 20 3 nc {b_mnn6 b_mnn7 b_mnn8 b_mnn9}}
+        {xk4 n 0.5 8 1 ng {n_g4 vss}}
+        {xf4b n 1 8 1 n_p6 {vdd n_g4}}
+        {xf3b n 1 8 1 n_p5 {vdd n_g3}}
+        {xm34b_1 n 1 16 2 ng {p_m4x vss p_m3x}}
+        {xmnc1 n 1 8 1 nc {pg b_n1}}
+        {xmncd n 1 8 1 nc {b_mrg b_nd}}
+        {xmnn_a n 0.6 20 1 nc {vss b_mnn1}}
+    }}}}
+    {n {{vss {
+        {xf4c n 1 8 1 n_p6 {vdd n_g4}}
+        {xf3c n 1 8 1 n_p5 {vdd n_g3}}
+        {dummy n 1 8 1}
+        {xmnn_b n 0.6 20 4 nc {b_mnn1 b_mnn2 b_mnn3 b_mnn4 b_mnn5}}
+    }}}}
+    {n {{vss {
+        {xmnn_c n 0.6 20 3 nc {b_mnn5 b_mnn6 b_mnn7 b_mnn8}}
+        {xmnn_d n 0.6 20 3 nc {b_mnn8 b_mnn9 b_mnn10 b_mnn11}}
+    }}}}
+    {n {{vss {
+        {xmnn_e n 0.6 20 1 nc {b_mnn11 b_mnn12}}
         {dummy n 1 20 1}
         {xm1a_1 n 1 20 1 p_m1 {p_m1x vss}}
         {dummy n 1 20 1}
+        {xmnn_f n 0.6 20 1 nc {b_mnn12 b_mnn13}}
     }}}}
     {n {{vss {
-        {xmnn_b n 0.6 20 3 nc {b_mnn3 b_mnn4 b_mnn5 b_mnn6}}
+        {dummy n 1 20 1}
         {xm1b_1 n 1 20 1 p_m1 {p_m1x vss}}
         {xm2_1 n 1 20 1 p_m1 {vss p_m2x}}
         {xm1c_1 n 1 20 1 p_m1 {vss p_m1x}}
+        {dummy n 1 20 1}
     }}}}
     {n {{vss {
-        {xmnn_a n 0.6 20 3 nc {vss b_mnn1 b_mnn2 b_mnn3}}
+        {xmnn_g n 0.6 20 1 nc {b_mnn13 b_mnn14}}
         {dummy n 1 20 1}
         {xm1d_1 n 1 20 1 p_m1 {p_m1x vss}}
         {dummy n 1 20 1}
+        {xmnn_h n 0.6 20 1 nc {b_mnn14 nc}}
     }}}}
 }
 
 # pMOS rows, bottom up. The first two have wells on their own sources: the second
-# stage's D5 and D6 and the bias loop's MP2 around MP1, then the first stage's input
-# pair and D3 with D4.
+# stage's D6 halves around D5, the first stage's input pair and D3 with D4, with the
+# tall cascodes and the second stage's mirror beside them; then the bias loop's MP2
+# around MP1. M3 against M4 of the second stage is a 2 x 2 cross over two rows of the
+# bias chains.
 set pmos_rows {
     {p {
+        {n_p6 {
+            {dummy p 16 0.5 1}
+            {xd6a_2 p 16 0.5 2 n_s2 {n_p6 vss n_p6}}
+        }}
         {n_p5 {
-            {dummy p 5 0.5 1}
-            {xd5a_2 p 5 0.5 8 n_s1 {n_p5 vss n_p5 vss n_p5 vss n_p5 vss n_p5}}
+            {xd5_2 p 16 0.5 5 n_s1 {n_p5 vss n_p5 vss n_p5 vss}}
         }}
         {n_p6 {
-            {xd6_2 p 5 0.5 16 n_s2 {n_p6 vss n_p6 vss n_p6 vss n_p6 vss n_p6 vss n_p6 vss n_p6 vss n_p6 vss n_p6}}
+            {xd6b_2 p 16 0.5 2 n_s2 {n_p6 vss n_p6}}
+            {dummy p 16 0.5 1}
         }}
-        {n_p5 {
-            {xd5b_2 p 5 0.5 8 n_s1 {n_p5 vss n_p5 vss n_p5 vss n_p5 vss n_p5}}
-            {dummy p 5 0.5 1}
+        {p_s1 {
+            {dummy p 14 0.35 1}
+            {xd1a_1 p 14 0.35 5 vctat {p_s1 p_m1 p_s1 p_m1 p_s1 p_m1}}
         }}
+        {p_s2 {
+            {xd2_1 p 14 0.35 10 vptat1 {p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2}}
+        }}
+        {p_s1 {
+            {xd1b_1 p 14 0.35 5 vctat {p_m1 p_s1 p_m1 p_s1 p_m1 p_s1}}
+            {dummy p 14 0.35 1}
+        }}
+        {p_tail {
+            {dummy p 5 0.55 1}
+            {xd34_1 p 5 0.55 2 {p_g3 p_g4} {p_s1 p_tail p_s2}}
+            {dummy p 5 0.55 1}
+        }}
+        {vdd {
+            {xmpc2 p 16 8 1 pc {b_d2 vctat}}
+            {xc2_2 p 12 4 1 pc {n_m2x vref}}
+            {dummy p 2 1 1}
+            {xm2a_2 p 2 1 2 n_m1 {n_m2x vdd n_m2x}}
+            {xm2b_2 p 2 1 2 n_m1 {n_m2x vdd n_m2x}}
+            {xm1a_2 p 2 1 1 n_m1 {vdd n_m1x}}
+            {xm2c_2 p 2 1 2 n_m1 {n_m2x vdd n_m2x}}
+            {xm1b_2 p 2 1 1 n_m1 {vdd n_m1x}}
+            {xm2d_2 p 2 1 2 n_m1 {n_m2x vdd n_m2x}}
+            {xm1c_2 p 2 1 1 n_m1 {n_m1x vdd}}
+            {xm2e_2 p 2 1 2 n_m1 {n_m2x vdd n_m2x}}
+            {xm2f_2 p 2 1 2 n_m1 {n_m2x vdd n_m2x}}
+            {dummy p 2 1 1}
+            {xc1_2 p 3 4 1 pc {n_m1 n_m1x}}
+            {xc3_2 p 2 4 1 pc {n_p5 n_m3x}}
+            {xc4_2 p 2 4 1 pc {n_p6 n_m4x}}
+        }}
+    }}
+    {p {
         {b_s2 {
             {dummy p 1 8 1}
             {xmp2a p 1 8 2 pg {b_s2 b_d2 b_s2}}
@@ -132,34 +203,14 @@ set pmos_rows {
             {xmp2b p 1 8 2 pg {b_s2 b_d2 b_s2}}
             {dummy p 1 8 1}
         }}
-    }}
-    {p {
-        {p_s1 {
-            {dummy p 7 0.35 1}
-            {xd1a_1 p 7 0.35 10 vctat {p_s1 p_m1 p_s1 p_m1 p_s1 p_m1 p_s1 p_m1 p_s1 p_m1 p_s1}}
-        }}
-        {p_s2 {
-            {xd2_1 p 7 0.35 20 vptat1 {p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2
-                vptat1 p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2 vptat1 p_s2}}
-        }}
-        {p_s1 {
-            {xd1b_1 p 7 0.35 10 vctat {p_s1 p_m1 p_s1 p_m1 p_s1 p_m1 p_s1 p_m1 p_s1 p_m1 p_s1}}
-            {dummy p 7 0.35 1}
-        }}
-        {p_tail {
-            {dummy p 2.5 0.55 1}
-            {xd34_1 p 2.5 0.55 4 {p_g3 p_g4 p_g4 p_g3} {p_s1 p_tail p_s2 p_tail p_s1}}
-            {dummy p 2.5 0.55 1}
-        }}
         {vdd {
-            {dummy p 2 1 1}
-            {xm12_2 p 2 1 10 n_m1 {vdd n_m2x vdd n_m2x vdd n_m1x vdd n_m2x vdd n_m2x vdd}}
-            {dummy p 2 1 1}
-            {xc1_2 p 2 4 1 pc {n_m1 n_m1x}}
-            {xc2_2 p 4 4 2 pc {n_m2x vref n_m2x}}
-            {xc3_2 p 2 4 1 pc {n_p5 n_m3x}}
-            {xc4_2 p 2 4 1 pc {n_p6 n_m4x}}
-            {xmpc2 p 4 8 4 pc {b_d2 vctat b_d2 vctat b_d2}}
+            {xmpg p 1 8 1 pg {vdd b_ngs}}
+            {xmpcg p 1 8 1 pc {b_ngs ng}}
+            {xmsense p 1 8 1 pg {vdd u_hold}}
+            {xt_1 p 1 8 1 pg {vdd p_tail}}
+            {xmk p 1 8 1 pg {vdd n_mkx}}
+            {xck p 2 4 1 pc {n_clamp n_mkx}}
+            {xdk p 2 1 1 vss {vss n_clamp}}
         }}
     }}
     {p {{vdd {
@@ -182,22 +233,14 @@ set pmos_rows {
     }}}}
     {p {{vdd {
         {xmpp_b p 1 20 4 pc {b_mpp6 b_mpp7 b_mpp8 b_mpp9 b_mpp10}}
-        {xmpg p 1 8 1 pg {vdd b_ngs}}
-        {xmpcg p 1 8 1 pc {b_ngs ng}}
-        {xmsense p 1 8 1 pg {vdd u_hold}}
-        {xt_1 p 1 8 1 pg {vdd p_tail}}
+        {xm34a_2 p 1 16 2 pg {n_m3x vdd n_m4x}}
     }}}}
     {p {{vdd {
         {xmpn_a p 1 20 6 pc {vdd b_mpn1 b_mpn2 b_mpn3 b_mpn4 b_mpn5 b_mpn6}}
     }}}}
     {p {{vdd {
         {xmpn_b p 1 20 4 pc {b_mpn6 b_mpn7 b_mpn8 b_mpn9 b_mpn10}}
-        {dummy p 1 8 1}
-        {xm34_2 p 1 8 2 pg {n_m3x vdd n_m4x}}
-        {dummy p 1 8 1}
-    }}}}
-    {p {{vdd {
-        PULLUPS
+        {xm34b_2 p 1 16 2 pg {n_m4x vdd n_m3x}}
     }}}}
 }
 
@@ -261,9 +304,11 @@ proc device {kind w l nf} {
 # Trim array: the members' units on a grid, each member spread about the centre.
 # Positions pair up through the centre and are taken nearest first; each member
 # takes its pairs at even steps of that order, so a large segment reaches both the
-# middle and the edges. Rows are weighted 1.2 for their pitch against the columns'.
+# middle and the edges. Rows are weighted 1.5 for their pitch against the columns'.
+# Each row ends in the nMOS switches of its bits, the top bits one a row and the
+# lowest ones together on the first row.
 proc trim_array {} {
-    global unit members array_rows
+    global unit members array_rows switches
     lassign $unit kind w l nf
     set total 0
     foreach member $members {
@@ -283,7 +328,7 @@ proc trim_array {} {
                 set middle $here
             } elseif {$index < $opposite} {
                 set mirror [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
-                set distance [expr {hypot(($r - ($rows - 1) / 2.0) * 1.2, $c - ($columns - 1) / 2.0)}]
+                set distance [expr {hypot(($r - ($rows - 1) / 2.0) * 1.5, $c - ($columns - 1) / 2.0)}]
                 lappend pairs [list $distance $here $mirror]
             }
         }
@@ -342,7 +387,27 @@ proc trim_array {} {
             lappend cells [list x${name}_[incr used($name)] $kind $w $l $nf $gate $strips]
         }
         lappend cells [list dummy $kind $w $l $nf]
-        lappend result [list n [list [list vss $cells]]]
+
+        # the switches of the bits that end on this row
+        set gates {}
+        foreach switch $switches {
+            set gate [lindex $switch 4]
+            set bit [string range $gate 4 end]
+            if {max(0, $bit + $rows - 6) == $r && $gate ni $gates} {
+                lappend gates $gate
+            }
+        }
+        lappend cells {*}[switch_cells 0 $gates]
+
+        # Pull-ups stand in a well at the row's start, filled with dummies to five cells
+        # in every row, so the wells line up and merge from row to row. Their fingers
+        # stay single, because the kit's cell puts the gate contacts of two 0.15 um
+        # fingers on opposite sides.
+        set pullups [switch_cells 1 $gates]
+        while {[llength $pullups] < 5} {
+            lappend pullups {dummy p 0.42 0.15 1}
+        }
+        lappend result [list n [list [list vdd $pullups] [list vss $cells]]]
     }
     return $result
 }
@@ -367,6 +432,7 @@ proc plan_rows {} {
         set ties {}
         set wells {}
         set gtop 0.0
+        set tallest 0.0
         for {set g 0} {$g < [llength $groups]} {incr g} {
             lassign [lindex $groups $g] well members
             dict incr count $well
@@ -386,7 +452,7 @@ proc plan_rows {} {
                     set fingers [lrepeat $nf $fingers]
                 }
                 if {$last ne ""} {
-                    set x [expr {$x + ($last != $g && $kind eq "p" ? 2.0 : 0.6)}]
+                    set x [expr {$x + ($last != $g ? 2.0 : 0.6)}]
                 }
                 set last $g
                 set ox [expr {$x - [dict get $dev left]}]
@@ -399,6 +465,7 @@ proc plan_rows {} {
                 set gt [expr {[dict get $dev gtop] - $bottom}]
                 set gtop [expr {max($gtop, $gt)}]
                 set height [expr {[dict get $dev top] - $bottom}]
+                set tallest [expr {max($tallest, $height)}]
                 lappend cells [list $name $dev $ox]
 
                 set at {}
@@ -445,13 +512,22 @@ proc plan_rows {} {
             set kind pi
         }
         dict set plan $r [dict create kind $kind cells $cells strips $strips gates $gates \
-            ties $ties wells $wells width $x gtop $gtop]
+            ties $ties wells $wells width $x gtop $gtop \
+            tall [expr {$kind ne "n" && $tallest > 13.0}]]
     }
 }
 
+# A group's rail reaches the spine of its well directly where the spine lies over the
+# group, or right of the row's last group.
 proc rail_global {row g} {
+    global rail_x
     set wells [dict get $row wells]
-    return [expr {$g == [llength $wells] - 1 && [lindex $wells $g 0] in {vdd vss}}]
+    lassign [lindex $wells $g] well x1 x2
+    if {![dict exists $rail_x $well]} {
+        return 0
+    }
+    set xs [dict get $rail_x $well]
+    return [expr {$x1 + 0.3 <= $xs && ($xs + 0.3 <= $x2 || $g == [llength $wells] - 1)}]
 }
 
 # Tracks: one a net in each row, under the gates for diffusion strips and over them
@@ -548,13 +624,13 @@ proc stack_rows {} {
         set rail [expr {$lowest eq "" ? -0.5 : $lowest - 0.46}]
         set bottom [expr {$rail - 0.35}]
         set gtop [dict get $row gtop]
-        set top [expr {$gtop + 0.1}]
+        set top [expr {$gtop + ([dict get $row tall] ? 0.8 : 0.1)}]
         set gtracks {}
         set j 0
         foreach net [dict get $row gate_nets] {
             set ty [expr {$gtop + 0.3 + $j * 0.46}]
             dict set gtracks $net $ty
-            set top [expr {$ty + 0.15}]
+            set top [expr {max($top, $ty + 0.15)}]
             incr j
         }
 
@@ -589,6 +665,14 @@ proc tap {kind x1 x2 y} {
     rect viali [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
 }
 
+# An n-tap without metal above the gates of a tall pMOS row, which keeps the tops of
+# its devices within the latch-up distance of a tap
+proc top_tap {x1 x2 y} {
+    rect nsd $x1 [expr {$y - 0.145}] $x2 [expr {$y + 0.145}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect nsc [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
+
 proc reach {key x} {
     global spans
     if {[dict exists $spans $key]} {
@@ -619,6 +703,7 @@ proc draw_rows {} {
     global plan spans rails
     set spans [dict create]
     set rails {}
+    set islands {}
     dict for {r row} $plan {
         set y0 [dict get $row y0]
         set yr [dict get $row rail]
@@ -629,16 +714,23 @@ proc draw_rows {} {
             place $name $dev $ox [expr {$y0 - [dict get $dev bottom]}]
         }
 
+        # Strips on their group's rail meet the track once a group, since the rail
+        # joins the rest; close strips of small devices would crowd their via pads.
+        set joined {}
         foreach strip [dict get $row strips] {
             lassign $strip net x g
             set ends {}
             set ty ""
-            if {[dict exists $row tracks $net]} {
+            set rail [expr {$net eq [lindex $wells $g 0]}]
+            if {[dict exists $row tracks $net] && !($rail && $g in $joined)} {
                 set ty [dict get $row tracks $net]
                 lappend ends $ty
                 reach [list $r tracks $net] $x
+                if {$rail} {
+                    lappend joined $g
+                }
             }
-            if {$net eq [lindex $wells $g 0]} {
+            if {$rail} {
                 lappend ends $yr
             }
             if {$ends ne ""} {
@@ -664,25 +756,47 @@ proc draw_rows {} {
 
         for {set g 0} {$g < [llength $wells]} {incr g} {
             lassign [lindex $wells $g] well x1 x2
-            tap $kind $x1 $x2 $yr
+            set island [expr {$kind eq "pi" || ($kind eq "n" && $well ne "vss")}]
+            tap [expr {$kind eq "n" && !$island ? "n" : "p"}] $x1 $x2 $yr
             rect m1 $x1 [expr {$yr - 0.15}] $x2 [expr {$yr + 0.15}]
             if {[rail_global $row $g]} {
                 lappend rails [list $well $x2 $yr]
             }
-            if {$kind eq "pi"} {
-                rect nwell [expr {$x1 - 0.3}] [dict get $row bottom] [expr {$x2 + 0.3}] \
-                    [expr {$y0 + [dict get $row gtop] + 0.2}]
+            if {$island} {
+                set top [expr {$y0 + [dict get $row gtop] + 0.2}]
+                if {[dict get $row tall]} {
+                    top_tap $x1 $x2 [expr {$top + 0.25}]
+                    set top [expr {$top + 0.6}]
+                }
+                rect nwell [expr {$x1 - 0.3}] [dict get $row bottom] [expr {$x2 + 0.3}] $top
+                if {$kind eq "n"} {
+                    lappend islands [list $r $x1 $x2 [dict get $row bottom] $top]
+                }
             }
         }
         if {$kind eq "p"} {
             rect nwell -0.3 [dict get $row bottom] [expr {[dict get $row width] + 0.3}] [dict get $row top]
+            if {[dict get $row tall]} {
+                top_tap 0 [dict get $row width] [expr {$y0 + [dict get $row gtop] + 0.45}]
+            }
+        }
+    }
+
+    foreach below $islands {
+        lassign $below r x1 x2 - top
+        foreach above $islands {
+            if {[lindex $above 0] == $r + 1 && abs([lindex $above 1] - $x1) < 1e-6 &&
+                    abs([lindex $above 2] - $x2) < 1e-6} {
+                rect nwell [expr {$x1 - 0.3}] $top [expr {$x2 + 0.3}] [lindex $above 3]
+            }
         }
     }
 }
 
-# Spines: a metal-3 line for each net with tracks in more than one place, right of the
-# rows. Lines that do not overlap in height share a column; vss takes the first, next
-# to the MIM's bottom plate.
+# Spines: a metal-3 line for each net with tracks in more than one place, over the rows
+# right of the MIM, where the rows have no metal 3. Lines that do not overlap in height
+# share a column; vss takes the first, next to the MIM's bottom plate, and vdd the
+# second, so the rails know where to meet them.
 proc draw_spines {x0 extra} {
     global plan spans rails ports
     set heights $extra
@@ -701,14 +815,16 @@ proc draw_spines {x0 extra} {
         }
     }
     set lines [lsort -real -index 1 $lines]
-    set index [lsearch -index 0 $lines vss]
-    set lines [linsert [lreplace $lines $index $index] 0 [lindex $lines $index]]
+    foreach net {vdd vss} {
+        set index [lsearch -index 0 $lines $net]
+        set lines [linsert [lreplace $lines $index $index] 0 [lindex $lines $index]]
+    }
     set ends {}
     set spine [dict create]
     foreach line $lines {
         lassign $line net y1 y2
         set column [llength $ends]
-        for {set k 1} {$k < [llength $ends]} {incr k} {
+        for {set k 2} {$k < [llength $ends]} {incr k} {
             if {[lindex $ends $k] + 1.0 < $y1} {
                 set column $k
                 break
@@ -734,18 +850,22 @@ proc draw_spines {x0 extra} {
         lassign $key r zone net
         lassign $span x1 x2
         set ty [dict get $plan $r $zone $net]
+        set x1 [expr {$x1 - 0.2}]
         set x2 [expr {$x2 + 0.2}]
         if {[dict exists $spine $net]} {
             set xs [dict get $spine $net]
+            set x1 [expr {min($x1, $xs - 0.25)}]
             set x2 [expr {max($x2, $xs + 0.25)}]
             via2 $xs $ty
         }
-        rect m2 [expr {$x1 - 0.2}] [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
+        rect m2 $x1 [expr {$ty - 0.15}] $x2 [expr {$ty + 0.15}]
     }
     foreach rail $rails {
         lassign $rail net x y
         set xs [dict get $spine $net]
-        rect m1 $x [expr {$y - 0.15}] [expr {$xs + 0.2}] [expr {$y + 0.15}]
+        if {$xs > $x} {
+            rect m1 $x [expr {$y - 0.15}] [expr {$xs + 0.2}] [expr {$y + 0.15}]
+        }
         via1 $xs $y
         rect m2 [expr {$xs - 0.2}] [expr {$y - 0.15}] [expr {$xs + 0.2}] [expr {$y + 0.15}]
         via2 $xs $y
@@ -753,36 +873,45 @@ proc draw_spines {x0 extra} {
     return $spine
 }
 
-# The 10 pF MIM with its bottom plate's lower left corner at x y. Returns the capm box.
-proc place_mim {x y} {
+# The 10 pF MIM: its cell, and its bottom plate's lower left corner and its capm box
+# in the cell, in um
+proc mim {} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 71 l 71]
     load $cell -silent
     box values -100000 -100000 100000 100000
     select area metal3
-    lassign [select bbox] m1 m2
+    set plate [lrange [select bbox] 0 1]
     select clear
     box values -100000 -100000 100000 100000
     select area mimcap
     set capm [select bbox]
     select clear
     load $::top -silent
-    set ox [expr {$x - $m1 * 0.005}]
-    set oy [expr {$y - $m2 * 0.005}]
+    set result [list $cell]
+    foreach value [concat $plate $capm] {
+        lappend result [expr {$value * 0.005}]
+    }
+    return $result
+}
+
+# The MIM with its bottom plate's lower left corner at x y. Returns the capm box.
+proc place_mim {x y} {
+    lassign [mim] cell m1 m2 c1 c2 c3 c4
+    set ox [expr {$x - $m1}]
+    set oy [expr {$y - $m2}]
     box values [grid $ox] [grid $oy] [grid $ox] [grid $oy]
     getcell $cell child 0 0
     identify xcref
-    lassign $capm c1 c2 c3 c4
-    return [list [expr {$ox + $c1 * 0.005}] [expr {$oy + $c2 * 0.005}] \
-        [expr {$ox + $c3 * 0.005}] [expr {$oy + $c4 * 0.005}]]
+    return [list [expr {$ox + $c1}] [expr {$oy + $c2}] [expr {$ox + $c3}] [expr {$oy + $c4}]]
 }
 
-# The switches of the list as cells, nMOS for the SWITCHES row and pMOS for PULLUPS
-proc switch_cells {pmos} {
+# The switches on the given gates as cells, nMOS or pMOS
+proc switch_cells {pmos gates} {
     global switches
     set cells {}
     foreach switch $switches {
         lassign $switch name kind w l gate drain source
-        if {($kind eq "p") == $pmos} {
+        if {($kind eq "p") == $pmos && $gate in $gates} {
             lappend cells [list $name $kind $w $l 1 $gate [list $drain $source]]
         }
     }
@@ -797,12 +926,16 @@ load $top -silent
 snap internal
 
 set rows [trim_array]
-foreach row [concat [string map [list SWITCHES [switch_cells 0]] $nmos_rows] \
-        [string map [list PULLUPS [switch_cells 1]] $pmos_rows]] {
+foreach row [concat $nmos_rows $pmos_rows] {
     if {[llength [lindex $row 1 0 1]] > 0} {
         lappend rows $row
     }
 }
+# the spines start 2.8 um right of the MIM, vss first and vdd next
+lassign [mim] - m1 - - - c3
+set spine_x [expr {0.5 + $c3 - $m1 + 2.8}]
+set rail_x [dict create vss $spine_x vdd [expr {$spine_x + 0.7}]]
+
 plan_rows
 plan_tracks
 set height [stack_rows]
@@ -814,7 +947,7 @@ dict for {r row} $plan {
 }
 set capm [place_mim 0.5 [expr {($height - 73) / 2.0}]]
 lassign $capm c1 c2 c3 c4
-set spine [draw_spines [expr {max($width, $c3 + 1.6) + 1.2}] \
+set spine [draw_spines $spine_x \
     [dict create vss [list [expr {($c2 + $c4) / 2.0}]] vref [list [expr {$c4 + 2.75}]]]]
 
 # MIM plates: the bottom plate straight to the vss spine, the top plate over the
