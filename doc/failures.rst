@@ -195,6 +195,45 @@ VREF move on entering test mode
    of varve_core and a new always-on branch of about 2 nA, an architecture change that
    goes through review first. The row stays unmet and listed in ``signoff/pending``.
 
+Drawn fingers in another model bin
+   *Seen:* with every schematic device given the finger count of its drawing, the bias
+   loop's 8/8 devices in fingers of 4 um moved the best trim code at tt from 14 to 19 and
+   the upturn there from 0.74 to 1.08 mV, and to 1.18 mV at slow, against 1 mV (``trim``
+   bench without samples, schematic).
+   *Cause:* under signoff's settings ngspice bins a device by the width of one finger
+   (doc/layout.rst), so a 4 um finger takes the 3 to 5 um bin. VCTAT read 0.3387 V
+   against 0.3355 V (``core`` bench of signoff/core.toml, tt) with another slope, more trim
+   units are on at the new best code, and their junctions leak into d1 and s1.
+   *Tried:* halves of 8/16 in parallel, which stay in the bin of the 8/8 device: best code
+   14 and an upturn of 0.73 mV at tt, but the second stage's tail kept only 24.0 mV over
+   4VT at slow, against 25 mV (``headroom`` bench deck, schematic, run outside signoff).
+   *Fix:* the five 8/8 devices are drawn as single 8 um fingers, and the schematic keeps
+   them as they were. MN1 and MN2 are no longer common-centroid.
+
+Second-stage tail against the fingers of D5
+   *Seen:* with D5 and D6 of the second stage in fingers of 8 um the tail kept 23.0 mV over
+   4VT at slow, against 25 mV (``headroom`` bench deck, schematic, run outside signoff).
+   *Cause:* VDS(D3) = VGS(F3) + VGS(D3) - VSG(D5), and VSG(D5) falls as its fingers get
+   narrower. The tail sits VDS(D3) below s1, so it loses what D3 gains, and at slow it has
+   the least to spare. The one 80 um finger of the first schematic can't be drawn.
+   *Fix:* fingers of 16 um, five for D5 and four for D6. The tail keeps 25.2 mV at slow
+   and D3 26.9 mV at fast (``headroom`` bench).
+
+First-stage D3 and D4 in two fingers
+   *Seen:* VSD(D4) 12.5 mV over 4VT at fast, against 25 mV, with D3 and D4 each drawn as two
+   fingers of 2.5 um for a common centroid (``headroom`` bench deck, schematic, run outside
+   signoff).
+   *Cause:* the 2.5 um fingers take the 1 to 3 um bin, and VSG(D4) sets VSD(D4).
+   *Fix:* one 5 um finger each, side by side.
+
+Sinks K3 and K4 in halves
+   *Seen:* the second stage's tail 22.7 mV over 4VT at slow, against 25 mV, with K3 and K4
+   each as two 0.5/16 halves in parallel (``headroom`` bench deck, schematic, run outside
+   signoff).
+   *Cause:* the halves share the bin of the 0.5/8 device but carry 17 % more at ss (a deck
+   kept outside the project). That lifts VGS(F3) and so VDS(D3), which the tail gives up.
+   *Fix:* K3 and K4 stay whole and are not common-centroid.
+
 Benches and tools
 -----------------
 
@@ -365,4 +404,53 @@ Latch-up distance in a trial of the redesigned trim
    tracks went under the devices and pushed the row's n-tap more than 15 um from the top of
    the 7 um input devices.
    *Fix:* pMOS switches get a row of their own (``PULLUPS``), left out while the list has
-   none.
+   none. They later moved into wells at the starts of the array rows (below).
+
+Core over its area budget with the redesigned trim
+   *Seen:* 162.1 x 154.2 um for the first drawing of the new netlists, with 45 spine
+   columns right of the rows, 31.5 um of the width.
+   *Cause:* the segments' island nets and the bit gates ran from the array at the bottom
+   to the pull-up row at the top, and each of those spines took a column of its own.
+   *Fix:* the pull-ups stand at the starts of the array rows, and the spines run over the
+   rows right of the MIM, since the rows carry no metal 3: 19526 um2 (``signoff run
+   signoff/core.toml --only drc,lvs``).
+
+Gate contacts of short fingers on both sides
+   *Seen:* LVS reported 'the ports gate0 and gate1 are shorted' and the same for every
+   other bit, with the two pull-ups of a segment drawn as one cell of two fingers around
+   a shared clamp strip.
+   *Cause:* for fingers of 0.15 um the kit's cell puts the gate contacts of neighbouring
+   fingers on opposite sides of the diffusion. The script takes its gate band from all
+   contacts, and the gate run then crossed the strips.
+   *Fix:* the pull-ups are single-finger cells.
+
+Well spacing between the pull-up wells
+   *Seen:* nwell.2a (1.27 um) in Magic and KLayout between the pull-up wells of
+   neighbouring array rows.
+   *Fix:* every array row starts with a well of five cells, dummies filling the free
+   places, so the wells line up, and the script fills the gap between wells that line up.
+
+Via pads of close rail strips
+   *Seen:* Magic's met1.2 and KLayout's m1.2 at the dummies of the pull-up wells.
+   *Cause:* both strips of a 0.42 um dummy took a via to the vdd track, and their pads
+   were 0.08 um apart.
+   *Fix:* the strips on a group's rail meet the track once a group, since the rail joins
+   the rest.
+
+Floating well beside the tall islands
+   *Seen:* LVS reported 'port vdd lacks 2 pfet_01v8 body' and an unmatched well holding
+   MPC2 and the second stage's C2.
+   *Cause:* in a row of well islands a vdd group gets a well of its own, and that group
+   had no strip on vdd to tie its tap to.
+   *Fix:* the group also holds the second stage's mirror, whose sources are on vdd.
+
+Latch-up distance of 16 um fingers
+   *Seen:* Magic's LU.3 at the tops of the 16 um fingers of the second stage's D5 and D6.
+   *Fix:* an n-tap without metal runs above the gate contacts of pMOS rows with devices
+   over 13 um tall.
+
+A Magic run that did not end
+   *Seen:* a build still running after 15 minutes, at 3.5 GB.
+   *Cause:* the list of wells to merge had the name of a row's own list of wells, so the
+   loop over a row's wells appended to the list it walked.
+   *Fix:* the list was renamed.
