@@ -29,19 +29,13 @@ trim:
 
 # The core's layout. Magic exits 0 after a script error, so the GDS is removed
 # first and must exist afterwards.
-layout: build/layout/varve_core.gds build/layout/varve_core.spice
+layout: build/layout/varve_core.gds
 
 build/layout/varve_core.gds: layout/varve_core.tcl
 	mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/varve_core.tcl </dev/null >magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-
-# LVS takes the core without its estimated wire capacitors, which it would refuse
-# as ideal elements; the extraction carries the drawn wires instead.
-build/layout/varve_core.spice: spice/varve_core.spice
-	mkdir -p build/layout
-	sed '/^cwire_/d' $< > $@
 
 layout-png: build/layout/varve_core.gds
 	$(KLAYOUT_PY) scripts/layout_png.py $< doc/varve_core.png

@@ -1,5 +1,9 @@
 varve_bias and varve_startup: loop current, MR drive, VCTAT, supply rejection, open-loop sweep
 
+* the core's children, as schematics
+.include $ROOT/spice/varve_bias.spice
+.include $ROOT/spice/varve_startup.spice
+
 * abstol of 1 fA, because the default 1 pA accepts a false operating point of the core
 * against its nanoampere branches
 .option gmin=1e-15 abstol=1e-15

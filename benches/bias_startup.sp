@@ -1,5 +1,9 @@
 varve_startup: power-up of varve_bias from a fast and a slow supply ramp
 
+* the core's children, as schematics
+.include $ROOT/spice/varve_bias.spice
+.include $ROOT/spice/varve_startup.spice
+
 .option gmin=1e-15
 .csparam vddc={vdd}
 

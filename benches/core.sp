@@ -1,5 +1,4 @@
 * varve_core alone: VREF at mid code and supply current after power-up
-.include spice/varve_core.spice
 .option gmin=1e-15 method=gear
 
 vsupply supply 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,4 @@
 * supply current of the whole circuit with test mode off, from the power-up transient
-.include spice/varve_nstage.spice
-.include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 .option gmin=1e-15 method=gear

@@ -31,6 +31,10 @@ Rt3 t3d t3 1k
 Rt4 t4d t4 1k
 Rt5 t5d t5 1k
 
+.include $ROOT/spice/varve_bias.spice
+.include $ROOT/spice/varve_startup.spice
+.include $ROOT/spice/varve_pstage.spice
+.include $ROOT/spice/varve_trim.spice
 .include $ROOT/spice/varve_nstage.spice
 
 * stages, each fb tied to its out as in varve_core

@@ -1,6 +1,4 @@
 * line regulation of VREF over 1.4 to 1.95 V, mid code, test mode off
-.include spice/varve_nstage.spice
-.include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 * abstol of 1 fA, because the default 1 pA accepts a false operating point of the core

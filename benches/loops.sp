@@ -16,6 +16,10 @@ Rt3 t3 0 1k
 Rt4 t4 0 1k
 Rt5 t5 vdd 1k
 
+.include $ROOT/spice/varve_bias.spice
+.include $ROOT/spice/varve_startup.spice
+.include $ROOT/spice/varve_pstage.spice
+.include $ROOT/spice/varve_trim.spice
 .include $ROOT/spice/varve_nstage.spice
 
 * The 1e12 H inductor keeps each broken loop closed at DC and open in the AC run, and the 1 F capacitor injects at fb.

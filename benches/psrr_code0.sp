@@ -1,6 +1,4 @@
 * supply rejection at VREF, code 0 with every trim segment off, test mode off
-.include spice/varve_nstage.spice
-.include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 * abstol of 1 fA, because the default 1 pA accepts a false operating point of the core

@@ -1,6 +1,4 @@
 * VREF settling after a 10 us supply ramp, mid code, and the start-up share after settling
-.include spice/varve_nstage.spice
-.include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 .option gmin=1e-15 method=gear
@@ -27,10 +25,23 @@ xtop vdd 0 vref test_out trim0 trim1 trim2 trim3 trim4 trim5 probe_sel0 probe_se
 ctester test_out 0 100p
 rtester test_out 0 1meg
 
+* start-up share
+* The core is simulated from its extraction, whose devices carry no names to probe, so
+* the injector's and MN2's currents are read from copies of both devices in the bench,
+* driven with the core's own node voltages. The copies load nothing in the core. The
+* extraction names the injector's gate xstartup_hold, and signoff does not map the
+* schematic's xstartup.hold onto it, so this bench runs only on the extraction.
+brep_hold rep_hold 0 v=v(xtop.xcore.xstartup_hold)
+brep_vctat rep_vctat 0 v=v(xtop.vctat)
+vrep_inject rep_inject rep_vctat 0
+xrep_inject rep_inject rep_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+vrep_loop rep_loop rep_vctat 0
+xrep_loop rep_loop rep_vctat 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * The final value is taken at 100 ms. A tail that is still moving at 20 ms, such as
 * a trim island discharging through its units' gates, would pass a reference taken
 * there. The drift over the last 20 ms is printed to show that it is final.
-.save v(vref) @m.xtop.xcore.xstartup.xminject.msky130_fd_pr__pfet_01v8[id] @m.xtop.xcore.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
+.save v(vref) i(vrep_inject) i(vrep_loop)
 .control
 set num_threads=1
 tran 2u 100m 0 20u
@@ -38,8 +49,8 @@ meas tran vref_5ms find v(vref) at=5.01m
 meas tran vref_20ms find v(vref) at=20m
 meas tran vref_80ms find v(vref) at=80m
 meas tran vref_final find v(vref) at=100m
-meas tran inject_a find @m.xtop.xcore.xstartup.xminject.msky130_fd_pr__pfet_01v8[id] at=100m
-meas tran loop_a find @m.xtop.xcore.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] at=100m
+meas tran inject_a find i(vrep_inject) at=100m
+meas tran loop_a find i(vrep_loop) at=100m
 let error_pct = abs(vref_5ms - vref_final) / vref_final * 100
 let drift_uv = abs(vref_final - vref_80ms) * 1e6
 let tail_uv = abs(vref_final - vref_20ms) * 1e6

@@ -1,6 +1,4 @@
 * VREF move 1 ms after entering or leaving test mode and after each probe change
-.include spice/varve_nstage.spice
-.include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 .option gmin=1e-15 method=gear

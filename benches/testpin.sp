@@ -1,6 +1,4 @@
 * test pin against each probed node into the tester load, mid code
-.include spice/varve_nstage.spice
-.include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 .option gmin=1e-15 method=gear

@@ -1,6 +1,4 @@
 * whole circuit at mid code: power-up, idle current, then the test pin on VREF
-.include spice/varve_nstage.spice
-.include spice/varve_core.spice
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 .option gmin=1e-15 method=gear

@@ -9,18 +9,4 @@ xstage2 vdd vss vptat1 vref vref pg pc ng gate0 gate1 gate2 gate3 gate4 gate5 va
 * 71 um square, about 10 pF, top plate on vref
 xcref vref vss sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
-* estimated wiring, removed once the core is drawn and extracted
-cwire_vref vref vss 30f
-cwire_vctat vctat vss 20f
-cwire_vptat1 vptat1 vss 30f
-cwire_pg pg vss 20f
-cwire_pc pc vss 20f
-cwire_ng ng vss 20f
-cwire_nc nc vss 20f
-cwire_gate0 gate0 vss 10f
-cwire_gate1 gate1 vss 10f
-cwire_gate2 gate2 vss 10f
-cwire_gate3 gate3 vss 10f
-cwire_gate4 gate4 vss 10f
-cwire_gate5 gate5 vss 10f
 .ends varve_core

@@ -81,8 +81,7 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    root = os.getcwd()
-    sources = [netlist, f"{root}/spice/varve_nstage.spice", f"{root}/spice/varve_core.spice"]
+    sources = [netlist]
 
     zeroed = []
     for source in sources:

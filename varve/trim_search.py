@@ -57,7 +57,7 @@ def bit_expression(bit, vdd):
     return f"{vdd}*(floor({whole}/{2 ** bit}) - 2*floor({whole}/{2 ** (bit + 1)}))"
 
 
-def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
+def deck(header, netlist, vdd, temp, codes, data, nodesets=(), dump=None):
     """One ngspice session: operating points at one temperature for the given codes.
 
     The session starts each point from `nodesets`, a solution already found, and prints
@@ -67,8 +67,6 @@ def deck(header, netlist, root, vdd, temp, codes, data, nodesets=(), dump=None):
         f"* varve_core trim search at {temp} C",
         f".include {header}",
         f".include {netlist}",
-        f".include {root}/spice/varve_nstage.spice",
-        f".include {root}/spice/varve_core.spice",
         OPTIONS,
         f"vsupply vdd 0 {vdd}",
         "vcode code 0 0",
@@ -219,7 +217,6 @@ def main():
     folder = os.environ["SIGNOFF_DIR"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    root = os.getcwd()
 
     def session(name, temp, codes, start=None, dump=None):
         nodesets = read_nodesets(os.path.join(folder, start), codes) if start else ()
@@ -228,7 +225,7 @@ def main():
         for old in (data, dump):
             if old and os.path.exists(os.path.join(folder, old)):
                 os.remove(os.path.join(folder, old))
-        run_deck(folder, name, deck(header, netlist, root, vdd, temp, codes, data, nodesets, dump))
+        run_deck(folder, name, deck(header, netlist, vdd, temp, codes, data, nodesets, dump))
         return read_session(os.path.join(folder, data), temp, codes, vdd)
 
     # From no starting point: ngspice's gmin stepping finds the working point at code 32
