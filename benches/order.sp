@@ -20,20 +20,30 @@ vvptat vptat_src 0 0.55
 rvptat vptat_src vptat1 10meg
 cvptat vptat1 0 3.2p
 
-* pins, 1 ns edges through 1 kOhm
+* pins, 1 ns edges through 1 kOhm, 0.1 ns for the gaps
 * Events every 50 ns from 50 ns: entry on probe 0, the six changes between
 * probes 0, 1 and 2 (the two bits of a change switch together), exit by probe 3,
 * entry and exit by probe_sel, exit by test_en, then entries and exits by test_en
 * on probes 1, 2 and 0, and test_en with probe 3, which must leave every gate off.
+* From 1.3 us, gaps on probe 1: test_en drops for 0.6, 2 and 5 ns and twice for
+* 2 ns 20 ns apart, then a change to probe 2 that passes probe 0 for 0.5 ns,
+* probe_sel 2, 3, 2 within 1 ns, and exit. A gap shorter than the chain must
+* not let the keeper in while the gate closes again behind it.
 vtest test_drive 0 pwl(0 0 50n 0 51n {vdd} 600n {vdd} 601n 0
 + 700n 0 701n {vdd} 750n {vdd} 751n 0 850n 0 851n {vdd} 900n {vdd} 901n 0
-+ 1000n 0 1001n {vdd} 1050n {vdd} 1051n 0 1150n 0 1151n {vdd} 1200n {vdd} 1201n 0)
++ 1000n 0 1001n {vdd} 1050n {vdd} 1051n 0 1150n 0 1151n {vdd} 1200n {vdd} 1201n 0
++ 1300n 0 1301n {vdd} 1350n {vdd} 1350.1n 0 1350.6n 0 1350.7n {vdd}
++ 1400n {vdd} 1400.1n 0 1402n 0 1402.1n {vdd} 1450n {vdd} 1450.1n 0 1455n 0 1455.1n {vdd}
++ 1500n {vdd} 1500.1n 0 1502n 0 1502.1n {vdd} 1520n {vdd} 1520.1n 0 1522n 0 1522.1n {vdd}
++ 1670n {vdd} 1671n 0)
 vsel0 sel0_drive 0 pwl(0 0 100n 0 101n {vdd} 150n {vdd} 151n 0 200n 0 201n {vdd}
 + 250n {vdd} 251n 0 400n 0 401n {vdd} 550n {vdd} 551n 0 650n 0 651n {vdd}
-+ 800n {vdd} 801n 0 1100n 0 1101n {vdd})
++ 800n {vdd} 801n 0 1100n 0 1101n {vdd} 1570n {vdd} 1570.1n 0
++ 1620n 0 1620.1n {vdd} 1621n {vdd} 1621.1n 0)
 vsel1 sel1_drive 0 pwl(0 0 150n 0 151n {vdd} 200n {vdd} 201n 0 300n 0 301n {vdd}
 + 350n {vdd} 351n 0 400n 0 401n {vdd} 450n {vdd} 451n 0 500n 0 501n {vdd}
-+ 650n {vdd} 651n 0 800n 0 801n {vdd} 950n {vdd} 951n 0 1100n 0 1101n {vdd})
++ 650n {vdd} 651n 0 800n 0 801n {vdd} 950n {vdd} 951n 0 1100n 0 1101n {vdd}
++ 1250n {vdd} 1251n 0 1570.5n 0 1570.6n {vdd})
 rtest test_drive test_en 1k
 rprobe0 sel0_drive probe_sel0 1k
 rprobe1 sel1_drive probe_sel1 1k
@@ -73,7 +83,7 @@ rtester out 0 1meg
 
 .control
 set num_threads=1
-tran 10p 1.25u 0 50p
+tran 10p 1.72u 0 50p
 
 * overdrive of each switch, positive while it conducts
 let slack = 0.2
@@ -106,35 +116,47 @@ let keeper_on = keeper gt 0
 let together = keeper_on * (any_gate gt 0)
 let pairs = (gate0 gt 0) * (gate1 gt 0) + (gate0 gt 0) * (gate2 gt 0) + (gate1 gt 0) * (gate2 gt 0)
 let pairs = pairs + (keeper_low gt 0) * (keeper_high gt 0)
-meas tran keeper_overlap integ together from=0 to=1.25u
-meas tran pair_overlap integ pairs from=0 to=1.25u
+meas tran keeper_overlap integ together from=0 to=1.72u
+meas tran pair_overlap integ pairs from=0 to=1.72u
 let keeper_overlap_ns = keeper_overlap * 1e9
 let pair_overlap_ns = pair_overlap * 1e9
 echo "keeper_overlap_ns = $&keeper_overlap_ns"
 echo "pair_overlap_ns = $&pair_overlap_ns"
 
 * margins
-* The sequence closes a gate 9 times and opens one 9 times. Each gate edge is
-* held against the keeper's last turn-off before it or its first turn-on after
-* it, so a short extra pulse on hold, which only ever turns the keeper off, is
-* not taken for an edge.
+* Each gate edge is held against the keeper's last turn-off before it or its
+* first turn-on after it, so a short extra pulse on hold, which only ever turns
+* the keeper off, is not taken for an edge. A gap may or may not open the gate
+* at a given corner, so the edges are counted first.
+let gate_on_now = any_gate gt 0
+let last = length(gate_on_now) - 1
+let before = last - 1
+let closes = mean(gate_on_now[1,$&last] gt gate_on_now[0,$&before]) * last
+let opens = mean(gate_on_now[0,$&before] gt gate_on_now[1,$&last]) * last
+echo "gate closes $&closes times and opens $&opens times"
 let margin_ns = 1e3
 let edge = 1
-while edge <= 9
+while edge <= closes
   meas tran gate_on when any_gate=0 rise=$&edge
   meas tran keeper_off when keeper=0 fall=last from=0 to=$&gate_on
-  meas tran gate_off when any_gate=0 fall=$&edge
-  meas tran keeper_back when keeper=0 rise=1 from=$&gate_off
   let entry_ns = (gate_on - keeper_off) * 1e9
-  let exit_ns = (keeper_back - gate_off) * 1e9
-  echo "edge $&edge: gate on at $&gate_on s, $&entry_ns ns after the keeper; gate off at $&gate_off s, $&exit_ns ns before the keeper"
+  echo "close $&edge at $&gate_on s, $&entry_ns ns after the keeper"
   if entry_ns < margin_ns
     let margin_ns = entry_ns
   end
+  unlet gate_on keeper_off
+  let edge = edge + 1
+end
+let edge = 1
+while edge <= opens
+  meas tran gate_off when any_gate=0 fall=$&edge
+  meas tran keeper_back when keeper=0 rise=1 from=$&gate_off
+  let exit_ns = (keeper_back - gate_off) * 1e9
+  echo "open $&edge at $&gate_off s, $&exit_ns ns before the keeper"
   if exit_ns < margin_ns
     let margin_ns = exit_ns
   end
-  unlet gate_on keeper_off gate_off keeper_back
+  unlet gate_off keeper_back
   let edge = edge + 1
 end
 echo "order_margin_ns = $&margin_ns"

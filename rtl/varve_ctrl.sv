@@ -1,9 +1,9 @@
 // Test-mode control for the reference: test_en and probe_sel become a request for one
 // gate of the probe mux, and the trim code is buffered onto the switch gates. Each
-// request runs down a chain of kit delay cells, and its select closes only at tap 3 but
-// opens as soon as the request drops. The keeper of the follower input conducts only
-// between tap 1 of a dropped request and tap 2 of a new one, at its high level for VPTAT1
-// and its low level otherwise, so it never conducts together with a mux gate.
+// request runs down a chain of kit delay cells, and its select closes only while the
+// whole chain is high but opens as soon as the request drops. The keeper of the follower
+// input conducts only while every request is low through tap 1, or high but still low
+// from tap 2 on, so it never conducts together with a mux gate, even across a short gap.
 module varve_ctrl (
     input  logic       test_en,
     input  logic [1:0] probe_sel,
@@ -18,8 +18,9 @@ module varve_ctrl (
 );
 
   logic [2:0] request;
-  logic [2:0] tap1;
-  logic [2:0] tap2;
+  logic [2:0] settled;
+  logic [2:0] released;
+  logic [2:0] fresh;
   logic [2:0] tap3;
   logic       hold;
   logic       aim_high;
@@ -39,10 +40,13 @@ module varve_ctrl (
   end
 
   // The order of the edges rests on these cells. Yosys keeps them because they
-  // are kit cells, and the flow must keep them as well (instances delay_line*
-  // and aim_line*). Taps 1 and 3 lie three cells from their neighbours, more
-  // than 1 ns at ss, 1.4 V, 0 C, and the keeper's window between taps 1 and 2
-  // is six cells long, so that the keeper can settle the follower input there.
+  // are kit cells, and the place-and-route flow must mark them dont_touch
+  // (delay_line* and aim_line*), because its buffer removal takes them out.
+  //
+  // Every node of a chain enters the decode, not only the taps. A gap in the
+  // request then stays visible in the chain until it has left the last cell, so
+  // the select cannot close again behind a gap while the keeper is let in ahead
+  // of it.
   for (genvar probe = 0; probe < 3; probe++) begin : delay_line
     logic [12:0] chain;
     assign chain[0] = request[probe];
@@ -52,21 +56,22 @@ module varve_ctrl (
           .X(chain[stage+1])
       );
     end
-    assign tap1[probe] = chain[3];
-    assign tap2[probe] = chain[9];
-    assign tap3[probe] = chain[12];
+    assign settled[probe]  = &chain;
+    assign released[probe] = ~|chain[3:0];
+    assign fresh[probe]    = chain[0] & ~|chain[12:9];
+    assign tap3[probe]     = chain[12];
   end
 
   // late close, early open
-  assign sel   = request & tap3;
+  assign sel   = settled;
   assign sel_b = ~sel;
 
-  // keeper window: after a dropped request has passed tap 1, before a new one reaches tap 2
-  assign hold  = ~|(request & tap2) & ~|(tap1 & ~request);
+  // keeper window: each request dropped past tap 1, or raised but short of tap 2
+  assign hold  = &(released | fresh);
 
   // The high level serves VPTAT1 and the low level the other probes. Either
-  // one connects only once probe_sel has held its choice for a tap, so the two
-  // levels are never shorted together.
+  // one connects only while its choice fills the whole aim line, so the two
+  // levels are three cells apart even when probe_sel glitches.
   assign aim_high     = (probe_sel == 2'd2);
   assign aim_chain[0] = aim_high;
   for (genvar stage = 0; stage < 3; stage++) begin : aim_line
@@ -75,8 +80,8 @@ module varve_ctrl (
         .X(aim_chain[stage+1])
     );
   end
-  assign hold_high = hold & aim_high & aim_chain[3];
-  assign hold_low  = hold & ~aim_high & ~aim_chain[3];
+  assign hold_high = hold & (&aim_chain);
+  assign hold_low  = hold & ~|aim_chain;
 
   // on with any request, off once the keeper has taken over
   assign en    = |{request, tap3};
