@@ -87,6 +87,13 @@ module varve_ctrl (
   assign en    = |{request, tap3};
   assign en_b  = ~en;
 
-  assign trim_gate = trim;
+  // A kit buffer on each trim bit keeps the switch gates off the pins and gives
+  // them full logic edges. Like the delay cells, these must be kept dont_touch.
+  for (genvar bit_index = 0; bit_index < 6; bit_index++) begin : trim_buffer
+    sky130_fd_sc_hd__buf_2 buffer (
+        .A(trim[bit_index]),
+        .X(trim_gate[bit_index])
+    );
+  end
 
 endmodule
