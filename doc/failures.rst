@@ -235,6 +235,31 @@ Delay cell that leaks at ss
    *Fix:* the chains use sky130_fd_sc_hd__clkdlybuf4s50_1. The bench then read 23.7 nA at
    slow.
 
+Keeper and gate together across a gap in a request
+   *Seen:* a design review found that a drop of test_en shorter than the delay chain, or a
+   probe_sel that left its probe and came back within it, let the keeper conduct while
+   the gate was closed again. Its decks, by the ``order`` bench's own rule, read 0.71 to
+   0.79 ns of overlap at tt and 1.74 to 1.95 ns at slow (drops of 0.6 to 5 ns, a 1 ns
+   return of probe_sel), and a 2 ns drop while probing VCTAT moved VREF 0.62 mV 1 ms later
+   at tt. Two such drops 20 ns apart moved it 1.20 mV, over the 1 mV of test_mode_step.
+   The ``order`` bench with the gaps below, run once on the old logic at tt, read 3.69 ns
+   of keeper overlap (schematic).
+   *Cause:* the select was the request and tap 3, so it closed again the moment the
+   request returned, because tap 3 still carried the old request. The keeper window was
+   decoded from the request and a single tap, and opened when the gap reached tap 2.
+   The positive pulses that the first bench drove could not show this.
+   *Fix:* every node of each chain enters the decode. A select closes only while its
+   request is high down the whole chain, and the keeper conducts only while each request
+   is low from the input through tap 1, or high but still low from tap 2 through tap 3.
+   The level choice needs its whole aim line in the same way. The ``order`` bench now
+   also drops test_en for 0.6, 2 and 5 ns and twice for 2 ns 20 ns apart, changes probe
+   through 0.5 ns of an intermediate code, and sends probe_sel from 2 to 3 and back
+   within 1 ns. It read no overlap at tt, slow and fast, with least margins of 1.33, 3.83
+   and 0.97 ns, and ``testmode`` read 0.24, 0.29 and 0.24 mV (schematic). A copy of the
+   ``testmode`` deck with one 2 ns drop of test_en while probing VCTAT, kept outside the
+   project, read 0.31 mV for the millisecond after the drop at tt, against 0.08 mV with
+   no drop. Two drops 20 ns apart were not run in that deck.
+
 Benches and tools
 -----------------
 

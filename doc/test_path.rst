@@ -52,8 +52,9 @@ Order of the switches
 ---------------------
 
 Each decoded request runs down a chain of twelve sky130_fd_sc_hd__clkdlybuf4s50_1 cells
-with taps after 3, 9 and 12 cells. Yosys cannot merge these cells, and the flow must keep
-them as well (instances ``delay_line*`` and ``aim_line*``).
+with taps after 3, 9 and 12 cells. Every node of the chain enters the decode, not only the
+taps, so the logic sees how long a request has been high or low without a gap. Yosys
+cannot merge these cells, because they are kit cells that abc never sees.
 
 .. list-table::
    :header-rows: 1
@@ -62,11 +63,12 @@ them as well (instances ``delay_line*`` and ``aim_line*``).
      - Rises
      - Falls
    * - sel[i]
-     - when request i reaches tap 3
+     - when request i has been high down the whole chain, up to tap 3
      - as soon as request i drops
    * - hold_low, hold_high
-     - when a dropped request has passed tap 1
-     - as soon as a new request reaches tap 2
+     - when each request is either low from the input through tap 1, or high but still
+       low from tap 2 through tap 3
+     - as soon as a dropped request returns, or a new one reaches tap 2
    * - en
      - with any request
      - when the dropped request has passed tap 3
@@ -75,10 +77,32 @@ So on entry the follower starts at once, the keeper lets go at tap 2 and the gat
 three cells later. On exit the gate opens first, the keeper takes over three cells later, and the
 follower stops last. On a direct change between two probes in test mode the old gate
 opens, the keeper holds inp at the new probe's level for six cells, and then the new gate
-closes. The choice of level follows probe_sel through three more cells, so the two keeper
-switches never conduct together either. A request shorter than twelve cells closes no gate.
+closes. The choice of level runs down an aim line of three more cells, and a level
+connects only while the whole line agrees, so the two keeper switches never conduct
+together either, even when probe_sel glitches.
+
+A request shorter than the chain closes no gate. A gap in a request, for example a drop
+of test_en or a probe_sel that leaves its code and comes back, opens the gate at once and
+keeps it open until the gap has left the last cell. The keeper comes in during a gap only
+while the gap spans the input through tap 1, or, once the request is back, tap 2 through
+tap 3. A long gap therefore acts as an exit followed by an entry, a short one may not let
+the keeper in at all, and either way the keeper and the gate stay about three cells
+apart. With a 2 ns drop of test_en at tt (the ``order`` bench), the gate opened 0.2 ns
+after test_en fell, the keeper came in 1.3 ns after that, and the gate closed again
+5.5 ns after test_en had returned. Note that the cells can widen a low pulse as it runs
+down the chain. At slow the same drop was 5.2 ns wide at tap 3 (a copy of the ``order``
+deck, kept outside the project), so it let the keeper in for about 1 ns as it passed
+from tap 2 to tap 3.
+
 With test_en low every select and en are low whatever probe_sel holds, and probe 3 leaves
 the follower off.
+
+The place-and-route flow must mark every delay cell and the six trim buffers dont_touch
+(instances ``delay_line*``, ``aim_line*`` and ``trim_buffer*``). The stock OpenROAD flow
+runs remove_buffers in global placement by default (GPL_TIMING_DRIVEN), and that would
+take the order of the switches with it. An OpenROAD script kept outside the project read
+``build/logic/varve_ctrl.v`` and ran remove_buffers: all 39 clkdlybuf4s50_1 and all six
+buf_2 went, and with set_dont_touch on the three patterns all 83 cells stayed.
 
 The gate is not held back until the follower has settled, which takes 15 to 55 us
 (``follower`` bench).
@@ -99,9 +123,9 @@ Figures are from ``signoff sim`` of the named bench on the schematic, at tt (1.8
      - slow
      - fast
    * - ``testmode``, worst VREF move 1 ms after an event (mV)
-     - 0.31
-     - 0.36
+     - 0.24
      - 0.29
+     - 0.24
    * - ``order``, time the keeper and a gate conduct together (ns)
      - 0
      - 0
@@ -111,17 +135,17 @@ Figures are from ``signoff sim`` of the named bench on the schematic, at tt (1.8
      - 0
      - 0
    * - ``order``, least margin between keeper and gate (ns)
-     - 1.14
-     - 3.51
-     - 0.83
+     - 1.33
+     - 3.83
+     - 0.97
    * - ``follower``, charge on entry over the step from the keeper level (fF)
      - 33.0
      - 33.7
      - 31.4
    * - ``current``, supply current with test mode off (nA)
-     - 32.5
-     - 23.7
-     - 41.4
+     - 36.2
+     - 26.4
+     - 46.0
 
 The ``testmode`` bench enters probe 1 5 ms after power-up, changes directly to 0, 2, 1,
 2, 0 and 1 a millisecond apart, leaves, and enters probes 0 and 2 after 5 ms off each.
@@ -129,7 +153,10 @@ The power-up takes most of its 87 s at tt, so it runs once, and ``--at first=0 -
 second=2 --at third=1`` (or any other order of the three probes) rotates it.
 
 The ``order`` bench drives the logic, mux, keeper and follower through every edge of
-test_en and probe_sel, with the two bits of a change switching together. A switch counts
-as conducting from 0.2 V below its threshold, the kit model's vth at each time point.
-The VREF gate needs that slack, because at ss and 1.4 V its nMOS passes VREF with a VGS
-just under threshold.
+test_en and probe_sel, with the two bits of a change switching together. It then drops
+test_en for 0.6, 2 and 5 ns and twice for 2 ns 20 ns apart while probing VCTAT, changes
+to VPTAT1 through 0.5 ns of probe 0, and sends probe_sel from 2 to 3 and back within
+1 ns. A switch counts as conducting from 0.2 V below its threshold, the kit model's vth
+at each time point. The VREF gate needs that slack, because at ss and 1.4 V its nMOS
+passes VREF with a VGS just under threshold. The margin row is asked at slow only, and
+the fast figure is given for comparison.
