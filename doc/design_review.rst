@@ -221,8 +221,14 @@ covered yet it is listed in ``signoff/pending``.
        to 1.95 ns at slow). Two 2 ns drops 20 ns apart move VREF 1.20 mV at
        1 ms (tt).
      - minor
-     - GAP_FIX
-     - GAP_COVER
+     - Every node of each request's delay chain feeds the decode. A gate closes
+       only while its request is high all the way down the chain and opens as
+       soon as it drops, and the keeper is let in only while each request is
+       low through its first tap, or high again but still low from tap 2 to
+       tap 3. The old logic read 3.69 ns of overlap on the extended bench (tt).
+     - ``order`` bench, which drives test_en drops of 0.6, 2 and 5 ns, two 2 ns
+       drops 20 ns apart, a pass through probe 0 and probe_sel 2, 3, 2 within
+       1 ns: ``keeper_order`` and ``switch_break_before_make`` at every corner
    * - 21
      - Place and route of the logic. The stock flow's global placement runs
        remove_buffers, which took all 39 delay cells out of the synthesised
