@@ -444,10 +444,9 @@ Estimated wire loads in the LVS schematic
    drawn: cwire_vref, cwire_vctat, ...'.
    *Cause:* ``spice/varve_core.spice`` still carries the estimated wire capacitors that
    the extraction replaces.
-   *Fix:* ``make layout`` writes ``build/layout/varve_core.spice`` without the ``cwire_``
-   lines, and ``signoff/core.toml`` gives LVS that copy with the children as they stand.
-   The capacitors leave ``spice/varve_core.spice`` once ``signoff/varve.toml`` simulates
-   the extraction.
+   *Fix:* at first ``make layout`` wrote a copy without the ``cwire_`` lines for LVS. Now
+   that ``signoff/varve.toml`` simulates the extraction, the capacitors are gone from
+   ``spice/varve_core.spice`` and LVS reads it directly.
 
 Short metal-3 spines
    *Seen:* Magic's met3.6 (minimum area 0.24 um2) on spines that joined only two tracks

@@ -211,6 +211,6 @@ tt,slow,fast --samples 4 -j 2``, schematic) the coefficient read 11.6 to 17.6 pp
 the best code 9 to 23, with no reversal. The upturn, whose row holds at the nominal
 corners only, reached 1.15, 1.23 and 1.13 mV in the worst sample at tt, slow and fast.
 
-LVS reads ``build/layout/varve_core.spice``, which ``make layout`` writes from
-``spice/varve_core.spice`` without the ``cwire_`` capacitors, because LVS refuses ideal
-elements. The children are read from ``spice/`` as they stand.
+LVS reads ``spice/varve_core.spice`` and its children. The estimated wire capacitors
+that the core's schematic carried before it was drawn are gone, and every bench of
+``signoff/varve.toml`` that instantiates the core now simulates this extraction.
