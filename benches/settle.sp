@@ -1,14 +1,17 @@
-* VREF settling after a 10 us supply ramp, mid code, and the start-up share after settling
+* VREF settling after a 10 us supply ramp, mid code, and the start-up share after settling.
+* The settled state is the operating point at the full supply.
 .include spice/varve_top.spice
 .include build/logic/varve_ctrl.spice
 .option gmin=1e-15 method=gear
 .param ramp=10u
 
-vsupply supply 0 pwl(0 0 {ramp} {vdd})
+* The dc values hold the supply and trim5 at their final level in the operating point;
+* the transient starts from 0 V on the ramp.
+vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 rsupply supply vdd 1
 
 * pins: code 32, test mode off
-vtrim_high trim_high 0 pwl(0 0 {ramp} {vdd})
+vtrim_high trim_high 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vlow pin_low 0 0
 rtrim0 pin_low trim0 1k
 rtrim1 pin_low trim1 1k
@@ -38,27 +41,34 @@ xrep_inject rep_inject rep_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0
 vrep_loop rep_loop rep_vctat 0
 xrep_loop rep_loop rep_vctat 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* The final value is taken at 100 ms. A tail that is still moving at 20 ms, such as
-* a trim island discharging through its units' gates, would pass a reference taken
-* there. The drift over the last 20 ms is printed to show that it is final.
-.save v(vref) i(vrep_inject) i(vrep_loop)
+* The final value is the operating point at the full supply, not a point late in the
+* transient: a tail that is still moving at 20 ms, such as a trim island discharging
+* through its units' gates, would pass a reference taken there. The operating point is
+* solved with abstol 1 fA, since the default 1 pA once accepted a dead state of the core
+* (VREF 0.8 mV); a dead or false state fails the settling row by its size, and the node
+* order is printed beside it.
+.save v(vref) v(xtop.vctat) v(xtop.vptat1) i(vrep_inject) i(vrep_loop)
 .control
 set num_threads=1
-tran 2u 100m 0 20u
+option abstol=1e-15 itl1=2000
+op
+let vref_op = v(vref)
+let vctat_op = v(xtop.vctat)
+let vptat1_op = v(xtop.vptat1)
+let share_op = abs(i(vrep_inject)) / abs(i(vrep_loop)) * 100
+set vref_final_s = "$&vref_op"
+set share_s = "$&share_op"
+echo "vref_final_v = $&vref_op"
+echo "vctat_final_v = $&vctat_op"
+echo "vptat1_final_v = $&vptat1_op"
+option abstol=1e-12
+tran 2u 5.2m 0 20u
 meas tran vref_5ms find v(vref) at=5.01m
-meas tran vref_20ms find v(vref) at=20m
-meas tran vref_80ms find v(vref) at=80m
-meas tran vref_final find v(vref) at=100m
-meas tran inject_a find i(vrep_inject) at=100m
-meas tran loop_a find i(vrep_loop) at=100m
-let error_pct = abs(vref_5ms - vref_final) / vref_final * 100
-let drift_uv = abs(vref_final - vref_80ms) * 1e6
-let tail_uv = abs(vref_final - vref_20ms) * 1e6
-let startup_share_pct = abs(inject_a) / abs(loop_a) * 100
+meas tran vref_4ms find v(vref) at=4m
+let error_pct = abs(vref_5ms - $vref_final_s) / $vref_final_s * 100
+let drift_uv = abs(vref_5ms - vref_4ms) * 1e6
 echo "error_pct = $&error_pct"
-echo "vref_final_v = $&vref_final"
-echo "final_drift_uv = $&drift_uv"
-echo "tail_after_20ms_uv = $&tail_uv"
-echo "startup_share_pct = $&startup_share_pct"
+echo "drift_4_to_5ms_uv = $&drift_uv"
+echo "startup_share_pct = $share_s"
 .endc
 .end

@@ -189,9 +189,10 @@ covered yet it is listed in ``signoff/pending``.
        units' gates for about 27 ms, and the settle bench took its final value
        at 20 ms, inside that tail.
      - major
-     - Islands clamped (case 16), and the final value taken at 100 ms.
-     - ``settle`` bench at 0 and 70 C, every corner, which prints the drift over
-       its last 20 ms
+     - Islands clamped (case 16), and the final value taken from the operating
+       point at the full supply, the state that any tail ends in.
+     - ``settle`` bench at 0 and 70 C, every corner, which prints the final
+       node voltages and the drift from 4 to 5 ms
    * - 18
      - ss, 1.4 V, entering test mode. The plain decode closes the mux gate 0.3 to
        0.5 ns before the keeper lets go, so the keeper's charge lands on the

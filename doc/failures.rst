@@ -412,6 +412,15 @@ Settling reference inside a slow tail
    *Fix:* the final value is taken at 100 ms, and the bench prints the drift over the last
    20 ms and the change after 20 ms. With the clamped islands the change after 20 ms is
    5.5 uV at most (slow, 70 C) and the error at 5 ms 0.028 % at most (slow, 0 C).
+   *Then:* a 100 ms transient of the whole circuit on the extracted core took 12 to 17
+   minutes at a crossing corner (``make crossings`` on commit 3b9f478), the longest run of
+   all. The bench now takes the final value from an operating point at the full supply,
+   solved with abstol 1 fA, and runs the transient only to 5.2 ms. The operating point is
+   the state that any tail ends in, and a dead or false state there fails the row by its
+   size. ``signoff sim signoff/varve.toml settle --corner tt`` and ``--corner slow`` gave
+   the same figures as the 100 ms transient: at tt 0.0026 % (0 C) and a start-up share of
+   0.0053 % (70 C); at slow 0.140 % against 0.142 % at 100 ms (0 C) and a share of
+   0.0038 % (70 C) in both.
 
 Layout
 ------
