@@ -7,9 +7,9 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic trim layout layout-png test sim check crossings clean
+.PHONY: all logic trim model layout layout-png test sim check crossings clean
 
-all: logic trim
+all: logic trim model
 
 logic: build/logic/varve_ctrl.spice
 
@@ -26,6 +26,13 @@ build/logic/varve_ctrl.spice: build/logic/varve_ctrl.json scripts/ctrl_spice.py
 # The trim units are typed out by a script; a stale copy fails the build.
 trim:
 	$(PYTHON) scripts/make_trim.py --check
+
+# The core's Verilog-A model, for ngspice's OSDI interface
+model: build/model/varve_ref.osdi
+
+build/model/varve_ref.osdi: model/varve_ref.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # The core's layout. Magic exits 0 after a script error, so the GDS is removed
 # first and must exist afterwards.

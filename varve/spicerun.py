@@ -14,11 +14,12 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run_deck(folder, name, text):
-    """Write the deck and its .spiceinit into folder, run ngspice in batch, return the log text."""
+def run_deck(folder, name, text, init=()):
+    """Write the deck and its .spiceinit, with `init` lines added, into folder, run ngspice
+    in batch, return the log text."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write(SPICEINIT)
+        handle.write(SPICEINIT + "".join(line + "\n" for line in init))
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
