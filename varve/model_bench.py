@@ -11,6 +11,8 @@ from varve.trim_search import BITS, OPTIONS, check_level, read_nodesets
 ROOM = 27
 ANCHOR_CODE = 32
 CODES = (0, 32, 63)
+# simulated too, but left out of the fit, to show how the log law carries between codes
+HELD_OUT_CODE = 16
 TEMPS = (0, 10, 20, 27, 30, 40, 50, 60, 70)
 COLUMNS = "v(tnode) v(vref) v(vctat) v(vptat1)"
 AC_START_HZ = 0.01
@@ -91,7 +93,7 @@ def simulate_core(folder, header, netlist, vdd, corner_temp):
     temps = sorted(set(TEMPS) | {corner_temp})
     points = {}
     response = None
-    for code in CODES:
+    for code in CODES + (HELD_OUT_CODE,):
         data, ac_data = f"core_{code}.txt", f"core_{code}_ac.txt"
         fresh(data, ac_data)
         nodesets = read_nodesets(os.path.join(folder, "anchor_nodes.txt"), [code])
@@ -160,19 +162,23 @@ def gain_at(response, freq_hz):
     raise SimulationError(f"the .ac run does not reach {freq_hz:g} Hz")
 
 
-def compare(params, temps, points, sweep):
-    """Largest gaps, in mV, of the compiled model to the transistors and to model/fit.py."""
-    worst = 0.0
-    for code, by_temp in points.items():
-        for temp in temps:
-            if temp not in sweep:
-                raise SimulationError(f"the model sweep has no point at {temp} C")
-            worst = max(worst, abs(sweep[temp][code] - by_temp[temp][0]))
+def largest_gap_mv(temps, by_temp, sweep, code):
+    """Largest gap in mV between the compiled model and the transistors at one code."""
+    gaps = []
+    for temp in temps:
+        if temp not in sweep:
+            raise SimulationError(f"the model sweep has no point at {temp} C")
+        gaps.append(abs(sweep[temp][code] - by_temp[temp][0]))
+    return max(gaps) * 1e3
+
+
+def same_equations_uv(params, sweep):
+    """Largest gap in uV between the compiled model and model/fit.py; over 0.1 uV fails."""
     same = max(abs(sweep[temp][code] - fit.vref(params, temp, code))
                for temp in sweep for code in range(fit.CODES))
     if same > SAME_EQUATIONS_V:
         raise SimulationError(f"the compiled model is {same * 1e6:.3g} uV from model/fit.py")
-    return worst * 1e3, same * 1e3
+    return same * 1e6
 
 
 def main():
@@ -182,6 +188,7 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
     temps, points, response = simulate_core(folder, header, netlist, vdd, corner_temp)
+    held_out = points.pop(HELD_OUT_CODE)
     data = {
         "vdd": vdd,
         "points": points,
@@ -189,16 +196,16 @@ def main():
     }
     params = fit.fit(data)
     sweep, model_gain = simulate_model(folder, params, vdd, corner_temp)
-    error_mv, same_mv = compare(params, temps, points, sweep)
 
     figures = {
-        "vref_error_mv": error_mv,
+        "vref_error_mv": max(largest_gap_mv(temps, points[code], sweep, code) for code in CODES),
+        "vref_error_held_out_mv": largest_gap_mv(temps, held_out, sweep, HELD_OUT_CODE),
         "zero_slope_code": fit.zero_slope_code(params),
         "vref_mid_27c_v": sweep[ROOM][ANCHOR_CODE],
         "trim_range_27c_mv": (sweep[ROOM][fit.CODES - 1] - sweep[ROOM][0]) * 1e3,
         "psrr_100hz_db": -20 * math.log10(abs(model_gain)),
         "core_psrr_100hz_db": -20 * math.log10(gain_at(response, 100)),
-        "model_python_gap_uv": same_mv * 1e3,
+        "model_python_gap_uv": same_equations_uv(params, sweep),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
