@@ -405,6 +405,24 @@ Trim search with clamped islands
    the group, and at d1 or s1 otherwise. No session then fell back apart from the anchor,
    and a run took 74 s at tt beside a run at slow (68 s), and 72 s at fast.
 
+Core model with one slope factor in the second stage
+   *Seen:* with one slope factor for the whole of VGG2 and a leakage term fitted beside
+   it, the model missed the extracted core by up to 4.1, 4.3 and 4.0 mV at code 0 and
+   70 C (tt, slow, fast; a fit script run on the ``model`` bench's operating points),
+   against the specification's 3 mV. The gap ran as a slope, +2.2 mV at 0 C to -4.1 mV at
+   70 C at code 0 (tt), and the fitted leakage's activation energy came out at 0.53 eV.
+   *Cause:* at tt the slope of VGG2 over 0 to 40 C grows by 98 uV/C for each e-fold of
+   D1's units from code 0 to 63, a slope factor of 1.14, while its slope at code 0 alone
+   asks for 1.37 on the whole log argument. The cross pairs' part of VGG2 is the
+   difference of the input pair's sources, and it reaches the output through the pair's
+   body effect, so it runs at a larger factor than the input pair's own log, which
+   carries the trim. One factor for both traded the code dependence against the
+   temperature slope.
+   *Fix:* the model has n2 for the input pair and n2_cross for the cross pairs. The
+   fit then gives 1.16 and 1.75, a leakage activation energy of 1.13 to 1.19 eV, and the
+   bench reads 0.52, 0.46 and 0.58 mV (tt, slow, fast, extracted), and 0.50, 0.42 and
+   0.56 mV at code 16, which the fit does not see.
+
 Settling reference inside a slow tail
    *Seen:* the ``settle`` bench took VREF's final value at 20 ms. A tail that is still
    moving there, such as a floating trim island that discharges through its units' gates

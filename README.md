@@ -50,6 +50,7 @@ Generators" (sections II-A to II-C). All circuits are transistor level on the sk
 | varve_buffer | spice/varve_buffer.spice | two-stage Miller follower with a folded first stage, own enable-gated bias |
 | varve_ctrl | rtl/varve_ctrl.sv | one-hot selects with complements, buffer enable, trim gate buffers |
 | varve_top | spice/varve_top.spice | the IP with the control logic as sky130_fd_sc_hd cells |
+| varve_ref | model/varve_ref.va | Verilog-A model of varve_core, fitted to it by model/fit.py (doc/model.rst) |
 
 The control logic is synthesised by Yosys to sky130_fd_sc_hd cells, and
 scripts/ctrl_spice.py writes the gate netlist as a SPICE subcircuit of kit cells
@@ -85,7 +86,7 @@ mismatch rows over 16 fixed-seed samples at each corner.
 | Phase margin, first and second PTAT stage | 45 deg | 85.7 and 79.1 deg | fast | yes |
 | Phase margin, test buffer, 10 and 100 pF | 45 deg | 66.1 deg at 1.4 V | fast, 100 pF | yes |
 | Test path off, leakage out of a probed node | 10 pA | 0.25 pA (VCTAT) | fast | yes |
-| Model against transistors | 3 mV | no model yet | | no |
+| Model against transistors | 3 mV | not in that run (doc/model.rst) | | |
 | Logic bench, reset test, slack, routing | 0 | not built yet | | no |
 
 The project's own rows from the design review (headroom, bias loop, follower range and
@@ -93,13 +94,13 @@ input charge, leakage) are all met; `signoff run` prints them with the rows abov
 
 ## Running it
 
-The project needs ngspice, Yosys, GNU make, Python 3 with pytest, the sky130A kit under
-`$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
-specification from the testbenches in `signoff/varve.toml`. The last line of a `signoff run`
+The project needs ngspice, OpenVAF, Yosys, GNU make, Python 3 with pytest, numpy and
+scipy, the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges
+every row of the specification from the testbenches in `signoff/varve.toml`. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending`. Only pytest comes from PyPI
-(`requirements.txt`). numpy and scipy join it with the production trim procedure, the first
-code that imports them.
+that failed is listed in `signoff/pending`. pytest, numpy and scipy come from PyPI
+(`requirements.txt`), and the fit of the core's model is the first code that imports
+numpy and scipy.
 
 ```
 make sim      # whole circuit at typical: VREF, supply current and test-pin reading
@@ -116,7 +117,7 @@ above all.
 
 Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The parts not built yet are the
-layout of the core with its extraction, the Verilog-A model, the production trim procedure,
+layout of the core with its extraction, the production trim procedure,
 the logic's own testbench, reset test and OpenROAD flow, and the datasheet. The rows not met
 yet are the temperature coefficient at slow and over mismatch, the best code over mismatch,
 which reaches the ends of the trim range in 16 of 48 samples, and the test-mode step (VREF
