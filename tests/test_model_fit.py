@@ -145,3 +145,31 @@ def test_compiled_model_agrees_with_python():
         os.chdir(cwd)
     assert model_bench.same_equations_uv(OTHER, sweep) < 0.1
     assert gain == pytest.approx(fit.supply_gain(OTHER, 100), rel=1e-6)
+
+
+def test_compiled_model_steps_with_the_supply_in_a_transient():
+    from varve.spicerun import run_deck
+    osdi = ROOT / "build" / "model" / "varve_ref.osdi"
+    assert osdi.exists(), "build/model/varve_ref.osdi is not built (make model)"
+    folder = ROOT / "build" / "tests" / "model_step"
+    folder.mkdir(parents=True, exist_ok=True)
+    values = " ".join(f"{name}={TYPICAL[name]:.12g}" for name in fit.NAMES)
+    deck = "\n".join([
+        "* varve_ref supply step",
+        f".model core varve_ref {values}",
+        "vsupply vdd 0 pwl(0 1.8 1m 1.8 1.001m 1.9)",
+        "n32 vdd 0 vref core code=32",
+        ".control", "tran 1u 20m",
+        "meas tran before find v(vref) at=0.9m",
+        "meas tran peak max v(vref) from=1m to=1.1m",
+        "meas tran after find v(vref) at=20m",
+        "let jump_uv = (peak - before) * 1e6", "let settled_uv = (after - before) * 1e6",
+        'echo "levels $&before $&jump_uv $&settled_uv"', ".endc", ".end", "",
+    ])
+    output = run_deck(str(folder), "step", deck, init=[f"osdi {osdi}"])
+    (line,) = [line for line in output.splitlines() if line.startswith("levels ")]
+    before, jump_uv, settled_uv = (float(field) for field in line.split()[1:])
+    assert before == pytest.approx(fit.vref(TYPICAL, 27, 32), abs=1e-6)
+    # the edge passes the capacitive share, and the DC gain is left once the pole settles
+    assert jump_uv == pytest.approx(0.1 * TYPICAL["coupling"] * 1e6, rel=0.05)
+    assert settled_uv == pytest.approx(0.1 * TYPICAL["line_gain"] * 1e6, rel=0.01)
