@@ -30,6 +30,9 @@ vdd0             V      supply at which the temperature and code terms were fitt
 """
 import math
 
+import numpy as np
+from scipy.optimize import brentq, least_squares, lsq_linear, minimize_scalar
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
@@ -145,8 +148,6 @@ def zero_slope_code(params):
     The log law is followed past the trim range, so a figure outside 0 to 63 says how far
     the core is from trimmable.
     """
-    from scipy.optimize import brentq
-
     check_params(params)
     cold, hot = 0.0 + KELVIN, 70.0 + KELVIN
 
@@ -171,8 +172,6 @@ def _table(data):
 
     data["points"] maps each code to a mapping of temperature in C to (VREF, VCTAT, VPTAT1).
     """
-    import numpy as np
-
     try:
         rows = []
         for code, by_temp in data["points"].items():
@@ -202,9 +201,6 @@ def _table(data):
 
 def fit_temperature(data):
     """vctat0 to leak_ea from VCTAT, VPTAT1 and VREF at several temperatures and codes."""
-    import numpy as np
-    from scipy.optimize import lsq_linear, minimize_scalar
-
     kelvin, code, vctat_v, vptat1_v, vref_v = _table(data).T
     thermal = BOLTZMANN / CHARGE * kelvin
     ones = np.ones_like(kelvin)
@@ -248,9 +244,6 @@ def fit_supply(response):
     The lowest frequency stands for DC, and the pole is fitted up to AC_TOP_HZ, above
     which the stages' own loops shape the gain.
     """
-    import numpy as np
-    from scipy.optimize import least_squares
-
     try:
         freq = np.array([float(point[0]) for point in response])
         gain = np.array([complex(point[1]) for point in response])
