@@ -63,6 +63,7 @@ opened, through chains of kit delay cells (doc/test_path.rst).
 | varve_buffer | spice/varve_buffer.spice | two-stage Miller follower with a folded first stage, own enable-gated bias |
 | varve_ctrl | rtl/varve_ctrl.sv | one-hot selects, keeper switches and follower enable in a gap-proof order through kit delay cells, trim gate buffers |
 | varve_top | spice/varve_top.spice | the IP with the control logic as sky130_fd_sc_hd cells |
+| varve_ref | model/varve_ref.va | Verilog-A model of varve_core, fitted to it by model/fit.py (doc/model.rst) |
 
 The control logic is synthesised by Yosys to sky130_fd_sc_hd cells, and
 scripts/ctrl_spice.py writes the gate netlist as a SPICE subcircuit of kit cells
@@ -116,7 +117,7 @@ extraction alone.
 | VREF move 1 ms after a test-mode change | 1 mV | 0.531 mV | slow | extracted core | yes |
 | Phase margin, first and second PTAT stage | 45 deg | 87.4 and 81.2 deg | slow, fast | schematic | yes |
 | Phase margin, test buffer, 10 and 100 pF | 45 deg | 69.8 deg (67.1 at 1.4 V) | fast, 100 pF | schematic | yes |
-| Model against transistors | 3 mV | no model yet | | | no |
+| Model against transistors | 3 mV | not in that run (doc/model.rst) | | | |
 | Logic bench, reset test, slack, routing | 0 | not built yet | | | no |
 
 The project's own rows from the design review are met but one, and `signoff run` prints
@@ -136,13 +137,13 @@ the transistors) are in doc/crossings.rst; every row held there.
 
 ## Running it
 
-The project needs ngspice, Yosys, Magic, netgen, KLayout, GNU make, Python 3 with pytest,
-the sky130A kit under `$PDK_ROOT`, and `signoff`, the sign-off command that judges every
-row of the specification from the testbenches in `signoff/varve.toml` and the drawn core in
-`signoff/core.toml`. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS
-is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. Only pytest comes from PyPI (`requirements.txt`). numpy and scipy join it
-with the production trim procedure, the first code that imports them.
+The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, GNU make, Python 3
+with pytest, numpy and scipy, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command that judges every row of the specification from the testbenches in
+`signoff/varve.toml` and the drawn core in `signoff/core.toml`. The last line of a
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`. pytest, numpy and scipy come from
+PyPI (`requirements.txt`).
 
 ```
 make sim        # whole circuit at typical: VREF, supply current and test-pin reading
@@ -163,8 +164,8 @@ is most of it.
 
 Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The parts not built yet are the
-Verilog-A model, the production trim procedure, the logic's own testbench, reset test and
-OpenROAD flow, the datasheet, and two planted faults. The row not met is junction_share
+production trim procedure, the logic's own testbench, reset test and
+OpenROAD flow, the datasheet, and the planted logic fault. The row not met is junction_share
 (above). Three matched pairs of the drawn core stand side by side between dummies rather
 than in common centroid (doc/layout.rst).
 
