@@ -59,5 +59,14 @@ check: all layout test
 crossings: all layout
 	scripts/crossings.sh
 
+# Production trim on the core model over the three corners and 300 mismatch draws each.
+# The corners are the model bench's fit and the spread is the trim bench's mismatch
+# samples, both from an earlier signoff run.
+TRIM_RUNS ?= build/signoff/varve/spec/trim
+MODEL_RUNS ?= build/signoff/varve/spec/model
+.PHONY: trim-yield
+trim-yield:
+	$(PYTHON) -m varve.trim_yield $(TRIM_RUNS) --model-runs $(MODEL_RUNS)
+
 clean:
 	rm -rf build

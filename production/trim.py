@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import linalg
+from scipy import linalg, optimize
 
 CODES = 64
 BASE_UNITS = 8
@@ -19,15 +19,19 @@ VREF_RANGE_V = (0.5, 1.0)
 TEMP_RANGE_C = (-40.0, 125.0)
 
 # Two readings 20 C apart with 0.5 mV of error each already leave 35 uV/C of slope
-# error, about nine codes near the middle of the trim, so closer temperatures are refused.
+# error, about seven codes near the middle of the trim, so closer temperatures are refused.
 MIN_SPAN_C = 20.0
 
-# Settling after each change at the test pin. The testmode bench reads VREF within 0.3 mV
-# 1 ms after a probe change at every corner, and the follower needs up to 55 us. A code
-# change switches trim units whose gates sit on VPTAT1 and moves VREF by up to 60 mV into
-# 10 pF, so it gets a longer wait.
+# Waits after each change before the test pin is read. The testmode bench reads VREF
+# within 0.3 mV 1 ms after a probe change, and the trimstep bench within a few
+# microvolts 10 ms after a code change from 63 to 0, the largest step.
 PROBE_WAIT_S = 5e-3
-CODE_WAIT_S = 20e-3
+CODE_WAIT_S = 10e-3
+
+# Three codes or more let the fit take the on units' leakage slope. Each code averages
+# out more of the tester's reading error, and the codes are densest where the trim
+# search has put the zero-slope code.
+SEQUENCE_CODES = (0, 4, 8, 12, 16, 20, 24, 28, 32, 40, 48, CODES - 1)
 
 COLUMNS = ("temp_c", "code", "vref", "vctat")
 OPTIONAL_COLUMNS = ("vptat1",)
@@ -51,23 +55,32 @@ class TrimFit:
     ctat_slope: float
     ptat_slope0: float
     log_slope: float
+    leak_slope: float
     code: int
     in_range: bool
 
     def vref_slope(self, code):
         """VREF slope over temperature at `code`, in V/C."""
-        return self.ctat_slope + self.ptat_slope0 + self.log_slope * trim_log(code)
+        code = np.asarray(code, dtype=float)
+        return self.ctat_slope + self.ptat_slope0 + self.log_slope * trim_log(code) + self.leak_slope * code
 
     def zero_slope_code(self):
-        """The code, not rounded, at which the fitted VREF slope crosses zero."""
-        return BASE_UNITS * math.exp(-(self.ctat_slope + self.ptat_slope0) / self.log_slope) - BASE_UNITS
+        """The code, not rounded, at which the fitted VREF slope crosses zero, or NaN if it never does."""
+        low, high = 1e-9 - BASE_UNITS, float(CODES - 1)
+        if self.vref_slope(low) > 0:
+            return math.nan
+        while self.vref_slope(high) < 0:
+            high *= 2
+            if high > 1e6:
+                return math.nan
+        return optimize.brentq(lambda code: float(self.vref_slope(code)), low, high, xtol=1e-9)
 
 
 def trim_log(code):
     return np.log((BASE_UNITS + np.asarray(code, dtype=float)) / BASE_UNITS)
 
 
-def test_sequence(codes=(0, CODES - 1), temps_c=(0.0, 70.0)):
+def test_sequence(codes=SEQUENCE_CODES, temps_c=(0.0, 70.0)):
     """The tester's steps as (action, setting, wait in seconds before the next step).
 
     Each insertion starts on the code that the one before ended on, and the probes
@@ -175,17 +188,20 @@ def check_set(readings):
 def fit(readings):
     """Fit the CTAT slope, the PTAT slope and the trim law, and choose the code.
 
-    VCTAT = a + m*(T - T0) and VREF - VCTAT = b[code] + (p0 + k*ln((8 + code)/8))*(T - T0)
-    are solved together by least squares, so more codes or temperatures than two of each
-    simply average.
+    VCTAT = a + m*(T - T0) and VREF - VCTAT = b[code] + s(code)*(T - T0) are solved
+    together by least squares, with s(code) = p0 + k*ln((8 + code)/8) from two codes.
+    From three codes on, s(code) also gets a term l*code, because each on trim unit adds
+    about 1 uV/C of junction leakage slope over 0 to 70 C. More temperatures or codes than
+    the law needs simply average.
     """
     check_set(readings)
     codes = sorted({reading.code for reading in readings})
     temps = np.array([reading.temp_c for reading in readings])
     centre = temps.mean()
 
-    # unknowns: a, m, p0, k, then b for each code
-    count = 4 + len(codes)
+    # unknowns: a, m, p0, k, l where three codes allow it, then b of each code
+    terms = 5 if len(codes) >= 3 else 4
+    count = terms + len(codes)
     rows, values = [], []
     for reading in readings:
         offset = reading.temp_c - centre
@@ -197,29 +213,31 @@ def fit(readings):
         total = ctat.copy()
         total[2] = offset
         total[3] = offset * trim_log(reading.code)
-        total[4 + codes.index(reading.code)] = 1.0
+        if terms == 5:
+            total[4] = offset * reading.code
+        total[terms + codes.index(reading.code)] = 1.0
         rows.append(total)
         values.append(reading.vref)
-    matrix = np.array(rows)
-    solution, _, rank, _ = linalg.lstsq(matrix, np.array(values))
+    solution, _, rank, _ = linalg.lstsq(np.array(rows), np.array(values))
     if rank < count:
         raise TrimError("the readings do not separate the slopes of each code")
-    _, ctat_slope, ptat_slope0, log_slope = solution[:4]
-    steps = solution[4:]
+    ctat_slope, ptat_slope0, log_slope = solution[1:4]
+    leak_slope = solution[4] if terms == 5 else 0.0
+    levels = solution[terms:]
+    result = TrimFit(float(ctat_slope), float(ptat_slope0), float(log_slope), float(leak_slope), 0, False)
 
-    if log_slope <= 0:
+    slopes = result.vref_slope(np.arange(CODES))
+    if log_slope <= 0 or np.any(np.diff(slopes) <= 0):
         raise TrimError(
-            f"the VREF slope falls with the code ({log_slope * 1e6:.1f} uV/C an e-fold), "
-            "which no working part shows"
+            f"the VREF slope does not rise with the code ({slopes[0] * 1e6:.1f} uV/C at code 0, "
+            f"{slopes[-1] * 1e6:.1f} uV/C at code {CODES - 1}), which no working part shows"
         )
-    if steps[-1] <= steps[0]:
+    if levels[-1] <= levels[0]:
         raise TrimError(f"VREF at code {codes[-1]} is not above VREF at code {codes[0]}")
 
-    all_codes = np.arange(CODES)
-    slopes = ctat_slope + ptat_slope0 + log_slope * trim_log(all_codes)
     code = int(np.argmin(np.abs(slopes)))
     in_range = bool(slopes[0] <= 0 <= slopes[-1])
-    return TrimFit(float(ctat_slope), float(ptat_slope0), float(log_slope), code, in_range)
+    return TrimFit(result.ctat_slope, result.ptat_slope0, result.log_slope, result.leak_slope, code, in_range)
 
 
 def read_csv(path):
@@ -269,6 +287,7 @@ def main(argv=None):
         print(f"ctat_slope_uv_per_c = {result.ctat_slope * 1e6:.2f}")
         print(f"ptat_slope_code0_uv_per_c = {result.ptat_slope0 * 1e6:.2f}")
         print(f"trim_slope_uv_per_c = {result.log_slope * 1e6:.2f}")
+        print(f"leak_slope_uv_per_c = {result.leak_slope * 1e6:.3f}")
         print(f"vref_slope_uv_per_c = {result.vref_slope(result.code) * 1e6:.2f}")
     print(result.code)
     if not result.in_range:

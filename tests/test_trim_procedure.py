@@ -13,9 +13,9 @@ CTAT_SLOPE = -1270e-6
 TRIM_SLOPE = 96e-6
 
 
-def part(zero_code, ctat_slope=CTAT_SLOPE, trim_slope=TRIM_SLOPE):
+def part(zero_code, ctat_slope=CTAT_SLOPE, trim_slope=TRIM_SLOPE, leak_slope=0.0):
     """VCTAT and VREF of a part whose VREF slope crosses zero at `zero_code`, as functions of T and code."""
-    vref_slope0 = -trim_slope * math.log((8 + zero_code) / 8)
+    vref_slope0 = -trim_slope * math.log((8 + zero_code) / 8) - leak_slope * zero_code
     ptat_slope0 = vref_slope0 - ctat_slope
 
     def vctat(temp):
@@ -24,7 +24,7 @@ def part(zero_code, ctat_slope=CTAT_SLOPE, trim_slope=TRIM_SLOPE):
     def vref(temp, code):
         # the code term of the second stage is PTAT, so its step grows with absolute temperature
         step = trim_slope * (temp + 273.15) * math.log((8 + code) / 8)
-        return vctat(temp) + 0.33 + ptat_slope0 * (temp - 27) + step
+        return vctat(temp) + 0.33 + ptat_slope0 * (temp - 27) + step + leak_slope * code * (temp - 27)
 
     return vctat, vref
 
@@ -78,6 +78,27 @@ def test_zero_slope_below_code_zero_is_flagged():
     result = trim.fit(readings(-3, (0, 63), (0.0, 70.0)))
     assert result.code == 0
     assert not result.in_range
+
+
+@pytest.mark.parametrize("zero_code", [4, 14, 33])
+def test_three_codes_take_the_leakage_term(zero_code):
+    result = trim.fit(readings(zero_code, (0, 24, 63), (0.0, 70.0), leak_slope=1e-6))
+    assert result.code == zero_code
+    assert result.leak_slope == pytest.approx(1e-6, rel=1e-6)
+    assert result.log_slope == pytest.approx(TRIM_SLOPE, rel=1e-6)
+    assert result.zero_slope_code() == pytest.approx(zero_code, abs=1e-6)
+
+
+def test_two_codes_miss_a_leakage_term():
+    # the log law alone puts 1 uV/C a code into k, and the crossing lands low
+    result = trim.fit(readings(14, (0, 63), (0.0, 70.0), leak_slope=1e-6))
+    assert result.leak_slope == 0
+    assert result.code < 13
+
+
+def test_a_leakage_term_that_turns_the_slope_is_refused():
+    with pytest.raises(TrimError, match="does not rise with the code"):
+        trim.fit(readings(14, (0, 24, 63), (0.0, 70.0), leak_slope=-3e-6))
 
 
 # Unequal codes and temperatures, both orders
@@ -199,7 +220,7 @@ def test_no_readings_are_refused():
 
 
 def test_slope_falling_with_the_code_is_refused():
-    with pytest.raises(TrimError, match="falls with the code"):
+    with pytest.raises(TrimError, match="does not rise with the code"):
         trim.fit(readings(16, (0, 63), (0.0, 70.0), trim_slope=-TRIM_SLOPE))
 
 
@@ -259,7 +280,7 @@ def test_bad_file_is_refused(name, message, capsys):
 def test_sequence_waits_after_every_probe_and_code_change():
     steps = trim.test_sequence()
     reads = [setting for action, setting, _ in steps if action == "read test pin"]
-    assert sorted(reads) == sorted(f"{probe} at code {code}" for probe in ("vref", "vctat") for code in (0, 63) for _ in "ab")
+    assert sorted(reads) == sorted(f"{probe} at code {code}" for probe in ("vref", "vctat") for code in trim.SEQUENCE_CODES for _ in "ab")
     for action, setting, wait in steps:
         if action.startswith("probe_sel") or action.startswith("test_en high"):
             assert wait >= trim.PROBE_WAIT_S >= 1e-3
@@ -269,3 +290,46 @@ def test_sequence_waits_after_every_probe_and_code_change():
     for before, after in zip(steps, steps[1:]):
         if after[0] == "read test pin":
             assert before[0] == "read test pin" or before[2] > 0
+
+
+# Curves of the transistor-level trim search
+
+def search_curves():
+    runs = {}
+    with open(CASES / "search_curves.csv") as handle:
+        next(handle)
+        for line in handle:
+            run, temp, code, vref, vctat = line.strip().split(",")
+            runs.setdefault(run, {})[(int(temp), int(code))] = (float(vref), float(vctat))
+    return runs
+
+
+def box_best(curve):
+    temps = sorted({temp for temp, _ in curve})
+    tcs = []
+    for code in range(64):
+        volts = np.array([curve[(temp, code)][0] for temp in temps])
+        tcs.append((volts.max() - volts.min()) / volts.mean())
+    return int(np.argmin(tcs))
+
+
+def chosen(curve, codes):
+    rows = [Reading(float(temp), code, *curve[(temp, code)]) for temp in (0, 70) for code in codes]
+    return trim.fit(rows).code
+
+
+@pytest.mark.parametrize("run", ["tt", "slow", "fast"])
+def test_search_curves_with_three_codes(run):
+    curve = search_curves()[run]
+    assert abs(chosen(curve, (0, 24, 63)) - box_best(curve)) <= 1
+
+
+@pytest.mark.xfail(
+    reason="the log law alone leaves out the on trim units' leakage slope, about 1 uV/C a "
+    "code, and from codes 0 and 63 lands 2 to 3 codes under the box-method best code",
+    strict=True,
+)
+@pytest.mark.parametrize("run", ["tt", "slow", "fast"])
+def test_search_curves_with_the_end_codes(run):
+    curve = search_curves()[run]
+    assert abs(chosen(curve, (0, 63)) - box_best(curve)) <= 1

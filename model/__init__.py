@@ -1,0 +1,1 @@
+"""Behavioural model of varve_core and its fit to block simulations."""
