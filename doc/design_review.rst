@@ -73,8 +73,9 @@ covered yet it is listed in ``signoff/pending``.
        a probe change shares charge with VCTAT.
      - minor
      - The buffer enable is test_en and probe_sel not 3; the production
-       procedure waits 1 ms after each probe change.
-     - ``varve_ctrl`` decode; ``testmode`` bench
+       procedure waits 5 ms after each probe change.
+     - ``varve_ctrl`` decode; ``testmode`` bench; the test sequence in
+       ``production/trim.py``
    * - 8
      - Slow corner, VREF near 0.9 V into 1 MOhm: 60 dB of loop gain leaves
        0.1 mV of the systematic budget.

@@ -13,13 +13,15 @@ so over 0 to 70 C
 
     slope(code) = s0 + k * ln((8 + code)/8) + l * code
 
-with s0 the VREF slope at code 0 and k near 96 uV/C an e-fold. The last term is the
-junction leakage of the on trim units, which rises steeply towards 70 C and adds about
-1 uV/C for each unit over the range (``junctions`` bench, doc/failures.rst). It is small,
-but it is not in the log law, and a fit without it from codes 0 and 63 lands two to
-three codes under the best code on the trim search's transistor curves. So the fit takes
-the leakage term whenever three or more codes are read, and the standard sequence reads
-twelve.
+with s0 the VREF slope at code 0 and k the slope of one e-fold of D1. The last term is
+the junction leakage of the on trim units, which rises steeply towards 70 C (each on
+unit moves VREF by about 0.07 mV at 70 C, doc/failures.rst). Fitted to the end-point
+slopes of all 64 codes in each of the trim bench's 51 runs of the CI run of commit
+e5bad43, k is 95.5 to 96.7 uV/C, l is 0.66 to 1.55 uV/C and the law is within
+0.52 uV/C at every code. The leakage term is small, but a fit without it from codes 0
+and 63 lands two to four codes under the best code in every one of those runs. So the
+fit takes the leakage term whenever three or more codes are read, and the standard
+sequence reads twelve.
 
 Test sequence
 -------------
@@ -135,7 +137,7 @@ The best code is the one with the lowest box coefficient over 0 to 70 C in 5 C s
 and a draw is a miss when the chosen code's box coefficient is over the specification's
 150 ppm/C, or when the chosen code is more than one code from the best.
 
-The figures below are from ``make trim-yield`` on commit COMMIT, with
+The figures below are from ``make trim-yield`` on commit 7f83535, with
 ``TRIM_RUNS`` set to the trim bench's runs of the CI run of commit e5bad43 (extracted
 core, 16 samples a corner) and ``MODEL_RUNS`` to the ``model`` bench of commit 0535b5e,
 run once at each corner with ``signoff sim signoff/varve.toml model --corner C -j 1``.
@@ -151,7 +153,8 @@ fast    300    119     0                   119                 24.0      4
 ======  =====  ======  ==================  ==================  ========  ==============
 
 No draw comes near the specification's 150 ppm/C, and none is refused, but 250 of 900
-draws miss the code by two to four. Most of that is the model and not the procedure.
+draws miss the code by two to four. More than half of that is the model and not the
+procedure.
 With the reading error set to zero, 149 draws still miss by two codes (48 at tt, 0 at
 slow, 101 at fast). The model, fitted to each of the trim bench's 51 runs, puts its box
 best one code above its own zero-slope code in 36 runs and two codes above in 14, while
@@ -177,7 +180,7 @@ transistor curves                   standard     0.5 mV     37/510   29.2      3
 transistor curves                   standard     none       0/51     22.4      1
 transistor curves                   0, 24, 63    0.5 mV     237/510  45.3      6
 transistor curves                   0, 63        0.5 mV     437/510  56.9      8
-transistor curves                   0, 63        none       51/51
+transistor curves                   0, 63        none       51/51    38.2      4
 ==================================  ===========  =========  =======  ========  ==============
 
 Three things follow. The log law alone, from codes 0 and 63, misses every transistor

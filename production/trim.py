@@ -10,7 +10,6 @@ from scipy import linalg, optimize
 
 CODES = 64
 BASE_UNITS = 8
-KELVIN = 273.15
 
 # Levels that a working part can show at the test pin. They are wider than any corner of
 # the trim search, so only a wrong probe, a dead part or a garbled reading falls outside.
@@ -80,7 +79,7 @@ def trim_log(code):
     return np.log((BASE_UNITS + np.asarray(code, dtype=float)) / BASE_UNITS)
 
 
-def test_sequence(codes=SEQUENCE_CODES, temps_c=(0.0, 70.0)):
+def tester_steps(codes=SEQUENCE_CODES, temps_c=(0.0, 70.0)):
     """The tester's steps as (action, setting, wait in seconds before the next step).
 
     Each insertion starts on the code that the one before ended on, and the probes
@@ -120,7 +119,7 @@ def _number(text, column, row):
 def _code(text, row):
     if isinstance(text, str):
         text = text.strip()
-        if not text.isdigit():
+        if not (text.isascii() and text.isdigit()):
             raise TrimError(f"row {row}: code is not a whole number: {text!r}")
         code = int(text)
     elif isinstance(text, (int, np.integer)) and not isinstance(text, bool):
@@ -166,11 +165,13 @@ def check_set(readings):
     if not readings:
         raise TrimError("no readings")
     seen = {}
-    for row, reading in enumerate(readings, 1):
+    for index, reading in enumerate(readings, 1):
         key = (reading.code, reading.temp_c)
         if key in seen:
-            raise TrimError(f"rows {seen[key]} and {row}: code {reading.code} is read twice at {reading.temp_c:g} C")
-        seen[key] = row
+            raise TrimError(
+                f"readings {seen[key]} and {index}: code {reading.code} is read twice at {reading.temp_c:g} C"
+            )
+        seen[key] = index
 
     by_code = {}
     for reading in readings:
@@ -272,7 +273,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.sequence:
-        for action, setting, wait in test_sequence():
+        for action, setting, wait in tester_steps():
             print(f"{action:24} {setting:40} wait {wait * 1e3:g} ms" if wait else f"{action:24} {setting}")
         return 0
     if not arguments.readings:

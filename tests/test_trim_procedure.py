@@ -163,6 +163,7 @@ def row(**changes):
         (row(code="64"), "outside 0 to 63"),
         (row(code="-1"), "not a whole number"),
         (row(code="3.5"), "not a whole number"),
+        (row(code="\u00b2"), "not a whole number"),
         (row(vref="7.30"), "VREF 7.3000 V is outside"),
         (row(vref="0.0730", vctat="0.0500"), "VREF 0.0730 V is outside"),
         (row(vctat="0.0360"), "VCTAT 0.0360 V is outside"),
@@ -278,7 +279,7 @@ def test_bad_file_is_refused(name, message, capsys):
 
 
 def test_sequence_waits_after_every_probe_and_code_change():
-    steps = trim.test_sequence()
+    steps = trim.tester_steps()
     reads = [setting for action, setting, _ in steps if action == "read test pin"]
     assert sorted(reads) == sorted(f"{probe} at code {code}" for probe in ("vref", "vctat") for code in trim.SEQUENCE_CODES for _ in "ab")
     for action, setting, wait in steps:

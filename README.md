@@ -97,14 +97,18 @@ The project needs ngspice, Yosys, GNU make, Python 3 with pytest, the sky130A ki
 `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
 specification from the testbenches in `signoff/varve.toml`. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in `signoff/pending`. Only pytest comes from PyPI
-(`requirements.txt`). numpy and scipy join it with the production trim procedure, the first
-code that imports them.
+that failed is listed in `signoff/pending`. pytest, numpy and scipy come from PyPI
+(`requirements.txt`).
 
 ```
 make sim      # whole circuit at typical: VREF, supply current and test-pin reading
 make check    # what CI runs: build, unit tests, signoff run on signoff/varve.toml, signoff/pending
+make trim-yield  # production trim on the model over corners and mismatch, after a signoff run
 ```
+
+The production trim procedure is `production/trim.py` (`python3 -m production.trim
+READINGS.csv` prints the code); doc/trim_procedure.rst describes the test sequence and
+its yield.
 
 `make check` is the test command. `.ci/run` installs what it needs into a virtual
 environment under build/ and then runs it. On a clean clone on 2026-12-25, `make check`
@@ -116,12 +120,17 @@ above all.
 
 Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The parts not built yet are the
-layout of the core with its extraction, the Verilog-A model, the production trim procedure,
+layout of the core with its extraction, the Verilog-A model,
 the logic's own testbench, reset test and OpenROAD flow, and the datasheet. The rows not met
 yet are the temperature coefficient at slow and over mismatch, the best code over mismatch,
 which reaches the ends of the trim range in 16 of 48 samples, and the test-mode step (VREF
 is still 2.1 to 2.6 mV off 1 ms after test mode is entered, against the specification's
 1 mV). The trimmed coefficient at typical is 130.7 ppm/C against the stretch goal of 60.
+
+The production trim meets the specification's 150 ppm/C in every draw of its yield run, but
+it chooses a code more than one away from the best in 250 of 900 draws of the model and in
+37 of 510 reading sets on the trim bench's transistor curves, with 0.5 mV of reading error
+(doc/trim_procedure.rst).
 
 Design failures met on the way are in doc/failures.rst, and the review of the plan with the
 run that covers each finding is in doc/design_review.rst.
