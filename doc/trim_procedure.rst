@@ -154,19 +154,20 @@ fast    300    119     0                   119                 24.0      4
 
 No draw comes near the specification's 150 ppm/C, and none is refused, but 250 of 900
 draws miss the code by two to four. More than half of that is the model and not the
-procedure.
-With the reading error set to zero, 149 draws still miss by two codes (48 at tt, 0 at
-slow, 101 at fast). The model, fitted to each of the trim bench's 51 runs, puts its box
-best one code above its own zero-slope code in 36 runs and two codes above in 14, while
-the transistor curves of the same runs put them on the same code in 42 and one apart in
-9. The model's VREF error of about 0.5 mV is as large as the bow that is left at the
-best code, so the model cannot place the best code to better than a code or two.
+procedure. With the reading error set to zero, 149 draws still miss by two codes (48 at
+tt, 0 at slow, 101 at fast). The model, fitted to each of the trim bench's 51 runs, puts
+its best box code one code above its own zero-slope code in 36 runs and two codes above
+in 14, while the transistor curves of the same runs put them on the same code in 42 and
+one apart in 9. The model's VREF error of about 0.5 mV is as large as the bow that is
+left at the best code, so the model cannot place the best code to better than a code or
+two.
 
 The same procedure was therefore run on the trim bench's own transistor curves as well
 (``python3 -m varve.trim_yield RUNS --transistors --draws 10``, the same reading error,
 ten sets of readings for each of the 51 runs), and with other code sets and errors for
 comparison. Misses are draws with a code more than one from the best, since no run had a
-box coefficient over 150 ppm/C.
+box coefficient over 150 ppm/C. An error of none drops both the voltage and the
+temperature error, and 0.1 mV keeps the 0.5 C.
 
 ==================================  ===========  =========  =======  ========  ==============
 Truth                               Codes        Error      Misses   Worst TC  Worst distance
@@ -187,7 +188,7 @@ Three things follow. The log law alone, from codes 0 and 63, misses every transi
 run even without reading error, which is why the leakage term is fitted. With 0.5 mV of
 reading error the slope at one code is known only to about 10 uV/C, while neighbouring
 codes near the best differ by about 5 uV/C, so the twelve codes of the standard
-sequence are needed to average it down; three codes miss about half the time. The
+sequence are needed to average it down. Three codes miss about half the time. The
 remaining misses on the transistor curves, 37 of 510, are two or three codes off and
 cost at most 29 ppm/C. The code criterion is unmet on the model in 250 of 900 draws and
 on the transistor curves in 37 of 510, and the box coefficient is met in every draw of
