@@ -151,7 +151,12 @@ make layout     # the core drawn by Magic into build/layout/varve_core.gds
 make layout-png # doc/varve_core.png from that GDS
 make crossings  # each block's shortest benches at the crossings of the ranges, outside CI
 make check      # what CI runs: build, unit tests, signoff run on each configuration, signoff/pending
+make trim-yield # production trim on the model over corners and mismatch, after a signoff run
 ```
+
+The production trim procedure is `production/trim.py` (`python3 -m production.trim
+READINGS.csv` prints the code); doc/trim_procedure.rst describes the test sequence and
+its yield.
 
 `make check` is the test command. `.ci/run` installs what it needs into a virtual
 environment under build/ and then runs it. On the clean clone of e5bad43, `make check` took
@@ -164,10 +169,15 @@ is most of it.
 
 Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The parts not built yet are the
-production trim procedure, the logic's own testbench, reset test and
-OpenROAD flow, the datasheet, and the planted logic fault. The row not met is junction_share
+logic's own testbench, reset test and OpenROAD flow, the datasheet, and the planted logic
+fault. The row not met is junction_share
 (above). Three matched pairs of the drawn core stand side by side between dummies rather
 than in common centroid (doc/layout.rst).
+
+The production trim meets the specification's 150 ppm/C in every draw of its yield run, but
+it chooses a code more than one away from the best in 250 of 900 draws of the model and in
+37 of 510 reading sets on the trim bench's transistor curves, with 0.5 mV of reading error
+(doc/trim_procedure.rst).
 
 Design failures met on the way are in doc/failures.rst, and the review of the plan with the
 run that covers each finding is in doc/design_review.rst.
