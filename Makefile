@@ -7,9 +7,9 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic trim layout layout-png test sim check crossings clean
+.PHONY: all logic logic-bench flow trim layout layout-png test sim check crossings clean
 
-all: logic trim
+all: logic trim flow
 
 logic: build/logic/varve_ctrl.spice
 
@@ -22,6 +22,17 @@ build/logic/varve_ctrl.json: rtl/varve_ctrl.sv scripts/synth_ctrl.ys build/logic
 
 build/logic/varve_ctrl.spice: build/logic/varve_ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# Icarus runs of the RTL and the gate netlist, the latter also with slow and fast SDF
+logic-bench: build/logic/varve_ctrl.spice
+	$(PYTHON) scripts/logic_bench.py --work build/logic/bench
+
+# The routed gate netlist with its wire capacitance, which the order bench reads
+flow: build/flow/varve_ctrl.spice
+
+build/flow/varve_ctrl.spice: rtl/varve_ctrl.sv build/logic/varve_ctrl.json scripts/logic_flow.py \
+		scripts/ctrl_spice.py $(wildcard scripts/flow/*)
+	$(PYTHON) scripts/logic_flow.py --work build/flow
 
 # The trim units are typed out by a script; a stale copy fails the build.
 trim:

@@ -1,5 +1,6 @@
 * order of the keeper and the mux gates on every edge of test_en and probe_sel
-.include build/logic/varve_ctrl.spice
+* the routed logic with its wire capacitance
+.include build/flow/varve_ctrl.spice
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 1

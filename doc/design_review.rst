@@ -238,8 +238,10 @@ covered yet it is listed in ``signoff/pending``.
      - The flow script marks the delay cells dont_touch (with it all 39 were
        kept in the same OpenROAD run), and the order bench runs on the routed
        netlist.
-     - Not built yet: the logic's flow comes with its own rows, and the item is
-       listed in ``signoff/pending``
+     - ``flow`` bench, which fails unless all 39 delay cells and six trim buffers
+       are in the routed database, and the ``order`` bench, which includes the routed
+       netlist with its wire capacitance (``keeper_order`` and
+       ``switch_break_before_make`` rows)
 
 The review of the clamp line and the keeper also worked these cases through and found
 that they hold: the islands sit on the clamp line, at least 0.2 V above d1 and s1, at

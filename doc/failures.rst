@@ -422,6 +422,27 @@ Settling reference inside a slow tail
    0.0053 % (70 C); at slow 0.140 % against 0.142 % at 100 ms (0 C) and a share of
    0.0038 % (70 C) in both.
 
+Delay cells as port buffers in the logic's flow
+   *Seen:* in the first run of ``scripts/logic_flow.py`` buffer_ports put a
+   clkdlybuf4s18_1 on each of 13 ports of varve_ctrl (test_en, probe_sel and every output
+   but trim_gate), so every select, keeper and enable pin was driven by a delay cell.
+   *Cause:* with no buffer cell named, the flow's buffer_ports chose that cell.
+   *Fix:* BUFFER_PORTS_ARGS names sky130_fd_sc_hd__buf_2, and the routed netlist then held
+   13 more buf_2 and no other delay cell than the 39 of the chains. The 39 chain cells and
+   six trim buffers were kept in both runs.
+
+Kit timing models in Icarus
+   *Seen:* the kit's Verilog without ``-DFUNCTIONAL`` stopped Icarus with 'No wire VPWR'
+   in lpflow_bleeder_1, and an SDF from OpenSTA gave 'SDF ERROR' lines: instances not found
+   under their escaped names (``delay_line[1].link[0].delay``), 'Chosen value not defined'
+   on the header's conditions, and 'Could not find intermodpath' on wires from bus ports.
+   *Cause:* the timing view of lpflow_bleeder_1 names a supply that it does not have, and
+   Icarus's SDF reader takes neither escaped names nor wires from a bus bit.
+   *Fix:* ``scripts/logic_bench.py`` preprocesses the kit's file and keeps only the cells
+   in use, writes the netlist with plain names before OpenSTA writes the SDF, drops the
+   header's conditions and the zero-delay wires, and compiles with ``-ginterconnect``. Any
+   remaining 'SDF ERROR' fails the run.
+
 Layout
 ------
 

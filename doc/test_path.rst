@@ -102,18 +102,148 @@ The place-and-route flow must mark every delay cell and the six trim buffers don
 runs remove_buffers in global placement by default (GPL_TIMING_DRIVEN), and that would
 take the order of the switches with it. An OpenROAD script kept outside the project read
 ``build/logic/varve_ctrl.v`` and ran remove_buffers: all 39 clkdlybuf4s50_1 and all six
-buf_2 went, and with set_dont_touch on the three patterns all 83 cells stayed.
+buf_2 went, and with set_dont_touch on the three patterns all 83 cells stayed. The flow
+below sets it in a hook after synthesis, ahead of the first remove_buffers.
 
 The gate is not held back until the follower has settled, which takes 15 to 55 us
 (``follower`` bench).
 The follower therefore draws a few femtocoulombs from the probe as it starts, and the
 keeper levels were chosen with that charge in place.
 
+Checks of the logic
+-------------------
+
+The logic has a self-checking testbench and a reset test in Icarus Verilog, and goes
+through the kit's stock OpenROAD flow. ``scripts/logic_bench.py`` runs the first two
+(``make logic-bench``, or the ``logic`` bench of signoff), and ``scripts/logic_flow.py``
+the flow (``make flow``, or the ``flow`` bench).
+
+Testbench
+~~~~~~~~~
+
+``benches/logic/varve_ctrl_tb.sv`` drives the pins of varve_ctrl, which in turn drive a
+behavioural stand-in of the analog side (``benches/logic/varve_pins.sv``). The stand-in
+turns the pins into the states that matter to the circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stand-in output
+     - Meaning
+   * - gate_on[2:0]
+     - a mux gate conducts: sel high or sel_b low, and an unknown counts as on
+   * - keeper_on[1:0]
+     - the low or high keeper switch conducts (hold_low, hold_high not low)
+   * - follower_on
+     - en high and en_b low
+   * - inp
+     - the level of the one source that drives the follower input, kept while none does
+   * - test_out, test_out_driven
+     - the test pin, which follows inp while the follower is on
+   * - trim_code
+     - the code on the trim switches, -1 while a bit is unknown
+
+The probe and keeper levels in the stand-in are round values (VREF 0.72 V, VCTAT 0.40 V,
+VPTAT1 0.58 V, keeper 0.48 and 0.61 V) that only tell the sources apart.
+
+The bench runs these sequences, and after each one waits 100 ns and checks the settled
+state: the one-hot select and its complement, en and en_b, the keeper level (high for
+probe_sel 2, low otherwise), trim_gate equal to trim, and on the stand-in the probe's level
+on the test pin, or the keeper's level on inp with the pin released.
+
+- Every change between the eight states of test_en and probe_sel, each from a settled
+  state and with all pins switching at once, 64 times with different trim changes, so
+  that every one of the 4096 trim changes and every one of the 512 input states is
+  reached. Each switch may move at most once each way, and a trim bit only if it changed.
+  The follower may turn off only while the keeper already holds inp.
+- Every change of two or three of those pins with the bits one after another, in every
+  order, 0.2, 1 and 4 ns apart.
+- Gaps in a request on each probe, from 0.05 to 55 ns: one and two drops of test_en (2, 5
+  and 20 ns apart), a probe_sel that leaves for each other code and returns, and a change
+  to another probe through a third code. A request of 1 ns or less from the off state must
+  close no gate, because the chain is longer than that at every corner.
+- 20,000 random steps with a fixed seed, holding the pins for up to 1, 20 or 100 ns.
+
+Throughout every run, the bench fails any time in which the keeper and a gate, two gates
+or both keeper switches conduct together, or a gate conducts with the follower off, and
+any gate that closes on inp left at another probe's level. A zero-delay run can pass
+through such states within one time step, so only states that last count.
+
+The bench runs four times: on the RTL and on the synthesised netlist with the kit's cell
+models (``-DFUNCTIONAL``, ``UNIT_DELAY`` empty), and on the synthesised netlist with the
+kit's timing models and an SDF that OpenSTA writes from the slow (ss, 1.40 V, -40 C) and
+the fast (ff, 1.95 V, -40 C) Liberty. The kit's combinational models have no delay of
+their own, so the order of the switches can only be judged in the two timed runs. There
+every switch that turns on must stand at least one delay cell (its shortest delay in that
+SDF) after the last turn-off of every switch it must not overlap. The script prints the
+sum of the failed checks as ``failures``.
+
+Reset test
+~~~~~~~~~~
+
+``benches/logic/varve_ctrl_reset.sv`` powers up 1024 copies of the logic at once, every
+input state twice: once with the pins driven from time zero, and once with the pins
+unknown until 10 ns. 200 ns after the pins are driven, every output bit that is x or z
+counts towards ``unknown_outputs``. It runs on the RTL, on the synthesised netlist, and on
+the synthesised netlist with the slow SDF. The logic has no state, so nothing can stay
+unknown once the pins are known, and the test shows it cell by cell.
+
+Place and route
+~~~~~~~~~~~~~~~
+
+``scripts/logic_flow.py`` runs the stock flow for sky130hd on ``rtl/varve_ctrl.sv``
+(``make -f $FLOW_HOME/Makefile`` with ``scripts/flow/config.mk``) in its own folder under
+build/. The flow's settings are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Corners (CORNERS)
+     - slow: ss_n40C_1v40, fast: ff_n40C_1v95
+   * - Constraints (``scripts/flow/varve_ctrl.sdc``)
+     - virtual clock of 100 ns, input and output delays of 20 ns, 5 % derate
+       (early 0.95, late 1.05), buf_2 driving the inputs, 20 fF on the outputs
+   * - dont_touch (``scripts/flow/keep_cells.tcl``, POST_SYNTH_TCL)
+     - ``delay_line*``, ``aim_line*``, ``trim_buffer*``
+   * - Port buffers (BUFFER_PORTS_ARGS)
+     - ``-buffer_cell sky130_fd_sc_hd__buf_2``
+   * - Utilisation, density, seed
+     - 30 %, 0.6, OR_SEED 1
+
+The logic has no clock, so the virtual clock only puts every pin-to-pin path inside one
+period. Of the ss and ff Liberty files at 1.40 and 1.95 V, the -40 C ones give the longest
+path (31.2 ns against 20.6 ns at 100 C) and the shortest (0.147 ns against 0.155 ns), so
+they bracket 0 to 70 C. Those paths are from OpenSTA on ``build/logic/varve_ctrl.v`` with
+0.5 ns input edges and 20 fF loads, a script kept outside the project. We chose buf_2 for the port buffers because, left to itself,
+buffer_ports put a clkdlybuf4s18_1 delay cell on each of the 13 ports it buffers, and its
+slow edges would drive the switch gates. The trim pins get no port buffer, because their
+only cell is a dont_touch buffer.
+
+After the flow, the script runs the platform's KLayout DRC (a run-time copy of the deck on
+one thread), and an OpenROAD script (``scripts/flow/report.tcl``) that reads
+``6_final.odb`` with both Liberty corners and the extracted ``6_final.spef``. It checks
+that every output is timed at both corners and that all 39 delay cells and six trim
+buffers are still there as placed, and prints the worst setup and hold slack at each
+corner. ``slack_ns`` is the least of the four. ``violations`` is the sum of the detailed
+router's DRC check on the final database, the KLayout DRC markers, the antenna violations
+and the signal nets with two or more pins and no wire.
+
+The flow also writes the routed netlist as a SPICE subcircuit with each net's capacitance
+from the SPEF lumped to vss (``build/flow/varve_ctrl.spice``, through
+``scripts/ctrl_spice.py`` with the port order of the synthesised netlist). The ``order``
+bench includes that file, so the order of the switches is judged on the routed logic,
+port buffers and wires included. The other whole-circuit benches still include the
+synthesised netlist.
+
 Results
 -------
 
 Figures are from ``signoff sim`` of the named bench on the schematic, at tt (1.8 V,
-27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.95 V, 70 C).
+27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.95 V, 70 C). The ``order`` figures are on the
+routed logic with its wire capacitance. On the synthesised netlist the same bench read no
+overlap and least margins of 1.33, 3.83 and 0.97 ns.
 
 .. list-table::
    :header-rows: 1
@@ -135,9 +265,9 @@ Figures are from ``signoff sim`` of the named bench on the schematic, at tt (1.8
      - 0
      - 0
    * - ``order``, least margin between keeper and gate (ns)
-     - 1.33
-     - 3.83
-     - 0.97
+     - 1.32
+     - 4.16
+     - 0.98
    * - ``follower``, charge on entry over the step from the keeper level (fF)
      - 33.0
      - 33.7
@@ -160,3 +290,28 @@ to VPTAT1 through 0.5 ns of probe 0, and sends probe_sel from 2 to 3 and back wi
 at each time point. The VREF gate needs that slack, because at ss and 1.4 V its nMOS
 passes VREF with a VGS just under threshold. The margin row is asked at slow only, and
 the fast figure is given for comparison.
+
+The logic's own checks gave these figures (``signoff sim signoff/varve.toml logic -j 1``
+and ``flow -j 1``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+   * - ``logic``, failed checks: RTL, netlist, netlist with slow SDF, with fast SDF
+     - 0, 0, 0, 0
+   * - ``logic``, least time from a keeper edge to a gate edge, slow and fast SDF (ns)
+     - 4.905, 0.984
+   * - ``logic``, least time between two gates or two keeper levels, slow and fast SDF (ns)
+     - 3.658, 0.719
+   * - ``logic``, unknown outputs after power-up: RTL, netlist, netlist with slow SDF
+     - 0, 0, 0
+   * - ``flow``, worst setup slack, slow and fast (ns)
+     - 30.543, 54.755
+   * - ``flow``, worst hold slack, slow and fast (ns)
+     - 40.475, 40.096
+   * - ``flow``, router DRC, KLayout DRC, antenna and unrouted-net violations
+     - 0, 0, 0, 0
+   * - ``flow``, delay cells and trim buffers after routing
+     - 39 and 6

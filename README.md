@@ -53,7 +53,11 @@ Generators" (sections II-A to II-C). All circuits are transistor level on the sk
 
 The control logic is synthesised by Yosys to sky130_fd_sc_hd cells, and
 scripts/ctrl_spice.py writes the gate netlist as a SPICE subcircuit of kit cells
-(build/logic/varve_ctrl.spice), which the whole-circuit testbenches include.
+(build/logic/varve_ctrl.spice), which the whole-circuit testbenches include. The logic
+also goes through the stock OpenROAD flow for sky130hd (`make flow`), and the `order`
+bench includes the routed netlist with its wire capacitance (build/flow/varve_ctrl.spice).
+Its testbench and reset test run in Icarus Verilog (`make logic-bench`). doc/test_path.rst
+describes all three.
 
 ## Results
 
@@ -86,14 +90,25 @@ mismatch rows over 16 fixed-seed samples at each corner.
 | Phase margin, test buffer, 10 and 100 pF | 45 deg | 66.1 deg at 1.4 V | fast, 100 pF | yes |
 | Test path off, leakage out of a probed node | 10 pA | 0.25 pA (VCTAT) | fast | yes |
 | Model against transistors | 3 mV | no model yet | | no |
-| Logic bench, reset test, slack, routing | 0 | not built yet | | no |
+| Logic bench, reset test, slack, routing | 0 | not in that run | | see below |
 
 The project's own rows from the design review (headroom, bias loop, follower range and
 input charge, leakage) are all met; `signoff run` prints them with the rows above.
 
+The logic's rows are not in that run. `signoff sim signoff/varve.toml logic -j 1` and
+`signoff sim signoff/varve.toml flow -j 1` gave these figures:
+
+| Row | Limit | Figure | Met |
+|---|---|---|---|
+| Logic bench, failed checks (RTL, netlist, slow and fast SDF) | 0 | 0 | yes |
+| Reset test, unknown outputs (RTL, netlist, slow SDF) | 0 | 0 | yes |
+| Worst slack, slow and fast Liberty, 5% derate | 0 ns or more | 30.543 ns (setup, slow) | yes |
+| Routing and DRC violations of the routed logic | 0 | 0 | yes |
+
 ## Running it
 
-The project needs ngspice, Yosys, GNU make, Python 3 with pytest, the sky130A kit under
+The project needs ngspice, Yosys, Icarus Verilog, OpenSTA, OpenROAD with its flow scripts
+under `$FLOW_HOME`, KLayout, GNU make, Python 3 with pytest, the sky130A kit under
 `$PDK_ROOT`, and `signoff`, the sign-off command that judges every row of the
 specification from the testbenches in `signoff/varve.toml`. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -102,8 +117,10 @@ that failed is listed in `signoff/pending`. Only pytest comes from PyPI
 code that imports them.
 
 ```
-make sim      # whole circuit at typical: VREF, supply current and test-pin reading
-make check    # what CI runs: build, unit tests, signoff run on signoff/varve.toml, signoff/pending
+make sim          # whole circuit at typical: VREF, supply current and test-pin reading
+make logic-bench  # the logic's testbench and reset test in Icarus
+make flow         # the logic through the stock OpenROAD flow
+make check        # what CI runs: build, unit tests, signoff run on signoff/varve.toml, signoff/pending
 ```
 
 `make check` is the test command. `.ci/run` installs what it needs into a virtual
@@ -116,8 +133,8 @@ above all.
 
 Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The parts not built yet are the
-layout of the core with its extraction, the Verilog-A model, the production trim procedure,
-the logic's own testbench, reset test and OpenROAD flow, and the datasheet. The rows not met
+layout of the core with its extraction, the Verilog-A model, the production trim procedure
+and the datasheet. The rows not met
 yet are the temperature coefficient at slow and over mismatch, the best code over mismatch,
 which reaches the ends of the trim range in 16 of 48 samples, and the test-mode step (VREF
 is still 2.1 to 2.6 mV off 1 ms after test mode is entered, against the specification's
