@@ -173,7 +173,8 @@ The bench runs four times: on the RTL and on the synthesised netlist with the ki
 models (``-DFUNCTIONAL``, ``UNIT_DELAY`` empty), and on the synthesised netlist with the
 kit's timing models and an SDF that OpenSTA writes from the slow (ss, 1.40 V, -40 C) and
 the fast (ff, 1.95 V, -40 C) Liberty. The kit's combinational models have no delay of
-their own, so the order of the switches can only be judged in the two timed runs. There
+their own, so the order of the switches, the number of times each switch moves and the
+follower's turn-off after the keeper can only be judged in the two timed runs. There
 every switch that turns on must stand at least one delay cell (its shortest delay in that
 SDF) after the last turn-off of every switch it must not overlap. The script prints the
 sum of the failed checks as ``failures``.
@@ -229,6 +230,12 @@ buffers are still there as placed, and prints the worst setup and hold slack at 
 corner. ``slack_ns`` is the least of the four. ``violations`` is the sum of the detailed
 router's DRC check on the final database, the KLayout DRC markers, the antenna violations
 and the signal nets with two or more pins and no wire.
+
+The testbench and the reset test also take the routed netlist (``python3
+scripts/logic_bench.py --netlist build/flow/results/sky130hd/varve_ctrl/base/6_final.v
+--work build/logic/routed``). That run is not part of the ``logic`` bench, and its SDF
+has no wire delay. It gave no failed check and no unknown output, with least margins of
+5.211 and 0.926 ns from a keeper edge to a gate edge at slow and fast.
 
 The flow also writes the routed netlist as a SPICE subcircuit with each net's capacitance
 from the SPEF lumped to vss (``build/flow/varve_ctrl.spice``, through

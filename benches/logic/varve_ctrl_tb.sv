@@ -304,9 +304,10 @@ module varve_ctrl_tb;
       fail($sformatf("follower enabled %0d and disabled %0d times", follower_ons, follower_offs));
   endtask
 
-  // The follower may stop only once the keeper holds its input.
+  // The follower may stop only once the keeper holds its input. In a zero-delay
+  // run both move in the same time step, in either order.
   always @(negedge follower_on)
-    if (phase == "transitions" && keeper_on == 2'b00)
+    if (timed && phase == "transitions" && keeper_on == 2'b00)
       fail("follower disabled before the keeper connected");
 
   task automatic every_transition;
