@@ -443,6 +443,14 @@ Kit timing models in Icarus
    header's conditions and the zero-delay wires, and compiles with ``-ginterconnect``. Any
    remaining 'SDF ERROR' fails the run.
 
+Follower turn-off judged in a zero-delay run
+   *Seen:* ``scripts/logic_bench.py`` on the routed netlist failed 128 checks of the
+   follower turning off before the keeper connected, all in the zero-delay run. The slow
+   and fast SDF runs of the same netlist passed them.
+   *Cause:* without delays, en falls and hold rises in the same time step, and Icarus may
+   take either event first.
+   *Fix:* that check, like the switch counts, is made in the timed runs only.
+
 Layout
 ------
 
