@@ -67,7 +67,11 @@ opened, through chains of kit delay cells (doc/test_path.rst).
 
 The control logic is synthesised by Yosys to sky130_fd_sc_hd cells, and
 scripts/ctrl_spice.py writes the gate netlist as a SPICE subcircuit of kit cells
-(build/logic/varve_ctrl.spice), which the whole-circuit testbenches include.
+(build/logic/varve_ctrl.spice), which the whole-circuit testbenches include. The logic
+also goes through the stock OpenROAD flow for sky130hd (`make flow`), and the `order`
+bench includes the routed netlist with its wire capacitance (build/flow/varve_ctrl.spice).
+Its testbench and reset test run in Icarus Verilog (`make logic-bench`). doc/test_path.rst
+describes all three.
 
 varve_core is drawn: `make layout` runs layout/varve_core.tcl in Magic in batch and writes
 build/layout/varve_core.gds. signoff/core.toml checks it (DRC in Magic and in the kit's
@@ -118,7 +122,7 @@ extraction alone.
 | Phase margin, first and second PTAT stage | 45 deg | 87.4 and 81.2 deg | slow, fast | schematic | yes |
 | Phase margin, test buffer, 10 and 100 pF | 45 deg | 69.8 deg (67.1 at 1.4 V) | fast, 100 pF | schematic | yes |
 | Model against transistors | 3 mV | not in that run (doc/model.rst) | | | |
-| Logic bench, reset test, slack, routing | 0 | not built yet | | | no |
+| Logic bench, reset test, slack, routing | 0 | not in that run (below) | | | |
 
 The project's own rows from the design review are met but one, and `signoff run` prints
 them with the rows above. Among them: the first stage's headroom at slow is 25.21 mV
@@ -134,6 +138,16 @@ The drawn core measures 123.2 by 158.1 um, 19526 um2 as signoff/core.toml report
 is DRC clean in Magic and in the kit's KLayout deck and LVS clean in netgen. The benches
 run once outside CI at the crossings of the ranges (fast and hot at 1.4 V, the MIM against
 the transistors) are in doc/crossings.rst; every row held there.
+
+The logic's rows are not in that run. `signoff sim signoff/varve.toml logic -j 1` and
+`signoff sim signoff/varve.toml flow -j 1` gave these figures:
+
+| Row | Limit | Figure | Met |
+|---|---|---|---|
+| Logic bench, failed checks (RTL, netlist, slow and fast SDF) | 0 | 0 | yes |
+| Reset test, unknown outputs (RTL, netlist, slow SDF) | 0 | 0 | yes |
+| Worst slack, slow and fast Liberty, 5% derate | 0 ns or more | 30.543 ns (setup, slow) | yes |
+| Routing and DRC violations of the routed logic | 0 | 0 | yes |
 
 ## Running it
 
@@ -168,9 +182,7 @@ is most of it.
 ## Open items
 
 Every row that is not met yet and every part that is not built yet stands in
-`signoff/pending`, which `make check` prints at the end. The parts not built yet are the
-logic's own testbench, reset test and OpenROAD flow, the datasheet, and the planted logic
-fault. The row not met is junction_share
+`signoff/pending`, which `make check` prints at the end. The part not built yet is the datasheet. The row not met is junction_share
 (above). Three matched pairs of the drawn core stand side by side between dummies rather
 than in common centroid (doc/layout.rst).
 
