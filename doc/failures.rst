@@ -469,6 +469,25 @@ Follower turn-off judged in a zero-delay run
    take either event first.
    *Fix:* that check, like the switch counts, is made in the timed runs only.
 
+Trim search in fewer sessions
+   *Seen:* ``.ci/run`` on commit e5bad43 took 2882 s, against the 30 minutes that CI aims
+   at. Each of the 51 trim-search runs took 3 to 4 minutes under CI's load, in 65 ngspice
+   sessions of which each spends about 1.3 s expanding the netlist before its operating
+   points (``rusage``: 0.28 s loading, 0.71 s subcircuit and parameter expansion, 0.28 s
+   parsing, then about 0.08 s an operating point).
+   *Tried:* every code solved only at 0, 27 and 70 C, and the nine codes about the code
+   whose end-point slope is nearest zero at every temperature, with the chain to 0 and
+   70 C in steps of 12 to 15 C that solve only each group's first code. At tt that made
+   37 sessions and 72 s (the old search took 200 s at tt in a run soon after, on a machine
+   a little busier), with the figures of the old search (tc 14.3978 ppm/C at code 14,
+   and 9 mismatch samples within 0.001 ppm/C but one, 13.38 against 13.70 ppm/C, a Newton
+   tolerance apart). At slow the session from the 15 C solution to 0 C fell back to gmin
+   stepping at 10 to 15 codes of each group, and after 5 minutes the run had not finished,
+   where the old search beside it took 188 s. The same 0 C session converged at every code
+   from the solutions at 5 C and at 27 C of the old search, so the starting distance alone
+   does not decide it.
+   *Kept:* the chain in steps of 5 C with every code at every temperature.
+
 Layout
 ------
 
