@@ -76,7 +76,8 @@ describes all three.
 varve_core is drawn: `make layout` runs layout/varve_core.tcl in Magic in batch and writes
 build/layout/varve_core.gds. signoff/core.toml checks it (DRC in Magic and in the kit's
 KLayout deck, LVS by netgen against spice/varve_core.spice and its children, extraction
-with capacitance) and holds one row on the extracted core alone. signoff/varve.toml lists
+with capacitance) and holds rows on the extracted core alone: VREF, supply current, PSRR
+at 100 Hz and line regulation. signoff/varve.toml lists
 the core under its cells with that layout, so every bench that instantiates the core
 simulates its extraction; the benches of a child block include the child's schematic. The
 floorplan, matching and track plan are in doc/layout.rst.
