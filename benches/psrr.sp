@@ -37,6 +37,8 @@ if vref_op_v < 0.5
 end
 ac dec 20 1 10meg
 let gain = abs(v(vref))
+set wr_singlescale
+wrdata psrr_ac.txt gain
 meas ac gain_100hz find gain at=100
 meas ac gain_1mhz find gain at=1meg
 let psrr_100hz_db = -20 * log10(gain_100hz)

@@ -47,11 +47,13 @@ rtester test_out 0 1meg
 * difference between the two holds only what the test path does to VREF.
 xquiet vdd 0 vref_quiet vctat_quiet vptat1_quiet pg_quiet trim0 trim1 trim2 trim3 trim4 trim5 varve_core
 
-.save v(vref) v(vref_quiet)
+.save v(vref) v(vref_quiet) v(test_out)
 .control
 set num_threads=1
 tran 2u 25m 0 20u
 let shift = v(vref) - v(vref_quiet)
+set wr_singlescale
+wrdata testmode_tran.txt v(vref) v(vref_quiet) v(test_out)
 let worst_mv = 0
 foreach event 5e-3 6e-3 7e-3 8e-3 9e-3 10e-3 11e-3 12e-3 17e-3 18e-3 23e-3 24e-3
   let before_t = $event - 1e-6
