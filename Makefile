@@ -7,7 +7,7 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic logic-bench flow trim model layout layout-png test sim check crossings trim-yield clean
+.PHONY: all logic logic-bench flow trim model layout layout-png test sim check crossings trim-yield datasheet-plots clean
 
 all: logic trim model flow
 
@@ -85,6 +85,12 @@ MODEL_RUNS ?= build/signoff/varve/spec/model
 .PHONY: trim-yield
 trim-yield:
 	$(PYTHON) -m varve.trim_yield $(TRIM_RUNS) --model-runs $(MODEL_RUNS)
+
+# Datasheet plots in doc/ from the data files of earlier signoff runs. Each bench's data
+# is taken from the first of the folders that holds it.
+DATASHEET_RUNS ?= build/signoff/varve/spec
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(DATASHEET_RUNS) --out doc
 
 clean:
 	rm -rf build

@@ -152,12 +152,12 @@ The logic's rows are not in that run. `signoff sim signoff/varve.toml logic -j 1
 ## Running it
 
 The project needs ngspice, OpenVAF, Yosys, Magic, netgen, KLayout, GNU make, Python 3
-with pytest, numpy and scipy, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
+with pytest, numpy, scipy and matplotlib, the sky130A kit under `$PDK_ROOT`, and `signoff`, the
 sign-off command that judges every row of the specification from the testbenches in
 `signoff/varve.toml` and the drawn core in `signoff/core.toml`. The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in `signoff/pending`. pytest, numpy and scipy come from
-PyPI (`requirements.txt`).
+everything that failed is listed in `signoff/pending`. pytest, numpy, scipy and matplotlib
+(for the datasheet's plots) come from PyPI (`requirements.txt`).
 
 ```
 make sim        # whole circuit at typical: VREF, supply current and test-pin reading
@@ -166,7 +166,11 @@ make layout-png # doc/varve_core.png from that GDS
 make crossings  # each block's shortest benches at the crossings of the ranges, outside CI
 make check      # what CI runs: build, unit tests, signoff run on each configuration, signoff/pending
 make trim-yield # production trim on the model over corners and mismatch, after a signoff run
+make datasheet-plots # the datasheet's plots in doc/ from the data files of signoff runs
 ```
+
+The datasheet is doc/datasheet.md. Its noise figures come from the `noise` bench, which
+has no row and runs only with `signoff sim signoff/varve.toml noise`.
 
 The production trim procedure is `production/trim.py` (`python3 -m production.trim
 READINGS.csv` prints the code); doc/trim_procedure.rst describes the test sequence and
@@ -182,7 +186,7 @@ is most of it.
 ## Open items
 
 Every row that is not met yet and every part that is not built yet stands in
-`signoff/pending`, which `make check` prints at the end. The part not built yet is the datasheet. The row not met is junction_share
+`signoff/pending`, which `make check` prints at the end. The row not met is junction_share
 (above). Three matched pairs of the drawn core stand side by side between dummies rather
 than in common centroid (doc/layout.rst).
 
