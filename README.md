@@ -88,8 +88,10 @@ The picture is made from the built GDS by scripts/layout_png.py (`make layout-pn
 
 ## Results
 
-Figures are from the `.ci/run` on a clean clone of commit e5bad43 on 2026-12-25 (its
-build/signoff/varve/report.json and build/signoff/core/report.json). Each is the worst over
+Figures are from the `.ci/run` on a clean clone of commit bfd3729 on 2026-12-25 (its
+build/signoff/varve/report.json and build/signoff/core/report.json). The rows that the
+earlier CI run of e5bad43 also judged gave the same figures in both, but for the keeper's
+margin (below), which now takes the routed logic. Each is the worst over
 the tt (1.8 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.95 V, 70 C) corners, and the
 mismatch rows over 16 fixed-seed samples at each corner.
 
@@ -98,14 +100,15 @@ varve_core was the extraction of the drawn core (its cells.spice holds the extra
 devices) while the test path and the logic cells around it stayed schematic; signoff
 prints such rows as "on the schematic", because part of the netlist is. The trim rows
 come from the trim search, a command bench that signoff hands the extracted core and whose
-figures it prints as "configured". Only the row of signoff/core.toml runs on the
-extraction alone.
+figures it prints as "configured", as it does the model, logic and flow benches. The rows
+of signoff/core.toml run on the extraction alone.
 
 | Row | Limit | Worst figure | Where | Netlist | Met |
 |---|---|---|---|---|---|
 | VREF of the whole circuit, mid code | 0.675 to 0.825 V at tt | 0.7542 V | tt | extracted core | yes |
 | VREF of the whole circuit, mid code | 0.6 to 0.9 V | 0.7598 V (least 0.7484 V) | slow | extracted core | yes |
 | VREF of varve_core alone, mid code | 0.6 to 0.9 V | 0.7599 V (least 0.7483 V) | slow | extraction alone | yes |
+| Supply current of varve_core alone | 100 nA | 39.06 nA (tt 32.33) | fast | extraction alone | yes |
 | Supply current, test mode off | 100 nA at tt | 36.31 nA | tt | extracted core | yes |
 | TC at best code, box method, 0 to 70 C | 150 ppm/C | 15.36 ppm/C (least 14.11) | slow | extracted core | yes |
 | TC at best code, mismatch | 150 ppm/C | 22.37 ppm/C (least 11.25) | slow sample 10 | extracted core | yes |
@@ -114,23 +117,31 @@ extraction alone.
 | Best code inside 1 to 62 | 1 to 62 | 10 to 18 | slow, fast | extracted core | yes |
 | Best code inside 1 to 62, mismatch | 1 to 62 | 9 to 25 | slow sample 14 | extracted core | yes |
 | PSRR at 100 Hz, 1.4 V | 30 dB | 41.09 dB | slow | extracted core | yes |
+| PSRR at 100 Hz, 1.4 V, varve_core alone | 30 dB | 41.77 dB | slow | extraction alone | yes |
 | PSRR at 1 MHz, 1.4 V, stretch | 40 dB | 53.25 dB | fast | extracted core | yes |
 | Line regulation, 1.4 to 1.95 V | 4 %/V | 0.050 %/V | slow | extracted core | yes |
+| Line regulation, varve_core alone | 4 %/V | 0.045 %/V | slow | extraction alone | yes |
 | Settling 5 ms after a 10 us supply ramp, 0 and 70 C | 1 % | 0.140 % | slow, 0 C | extracted core | yes |
 | Start-up injection after settling | 1 % of the loop current | 0.0123 % | fast, 70 C | extracted core | yes |
 | Test-pin error against VREF | 3 mV | 0.0182 mV | fast | extracted core | yes |
 | VREF move 1 ms after a test-mode change | 1 mV | 0.531 mV | slow | extracted core | yes |
 | Phase margin, first and second PTAT stage | 45 deg | 87.4 and 81.2 deg | slow, fast | schematic | yes |
 | Phase margin, test buffer, 10 and 100 pF | 45 deg | 69.8 deg (67.1 at 1.4 V) | fast, 100 pF | schematic | yes |
-| Model against transistors | 3 mV | not in that run (doc/model.rst) | | | |
-| Logic bench, reset test, slack, routing | 0 | not in that run (below) | | | |
+| Model against transistors, 0 to 70 C, codes 0, 32 and 63 | 3 mV | 0.582 mV | fast | model against extracted core | yes |
+| Logic bench, failed checks (RTL, netlist, slow and fast SDF) | 0 | 0 | | logic | yes |
+| Reset test in Icarus, unknown outputs | 0 | 0 | | logic | yes |
+| Worst slack, slow and fast Liberty, 5% derate | 0 ns or more | 30.54 ns | | routed logic | yes |
+| Routing and DRC violations of the routed logic | 0 | 0 | | routed logic | yes |
 
 The project's own rows from the design review are met but one, and `signoff run` prints
 them with the rows above. Among them: the first stage's headroom at slow is 25.21 mV
 against 25 mV, VDS(D3) of the second stage 145.2 mV at fast against 143 mV, the upturn at
 70 C 0.83 mV against 1 mV, the slope range on either side of the best code 90.4 and
 137.7 uV/C against 50, the test path's off leakage 0.31 pA out of VCTAT at fast, and the
-keeper and mux gates never conduct together, with 3.83 ns of margin at slow. The one
+keeper and mux gates never conduct together, with 4.16 ns of margin at slow on the routed
+logic (3.83 ns on the synthesised netlist in the run of e5bad43). The model's zero-slope
+code is 10.2 to 17.2, and VREF settles within 1.1 uV 10 ms after a trim code change from
+63 to 0, the production trim's wait. The one
 missed is junction_share: VREF moves 5.92 mV at slow and 70 C (tt 5.04, fast 4.40 mV)
 when the junction areas of the stages and the trim are taken away, against 0.5 mV. That is
 the on trim units' own junctions, and doc/failures.rst records the three attempts.
@@ -140,15 +151,11 @@ is DRC clean in Magic and in the kit's KLayout deck and LVS clean in netgen. The
 run once outside CI at the crossings of the ranges (fast and hot at 1.4 V, the MIM against
 the transistors) are in doc/crossings.rst; every row held there.
 
-The logic's rows are not in that run. `signoff sim signoff/varve.toml logic -j 1` and
-`signoff sim signoff/varve.toml flow -j 1` gave these figures:
-
-| Row | Limit | Figure | Met |
-|---|---|---|---|
-| Logic bench, failed checks (RTL, netlist, slow and fast SDF) | 0 | 0 | yes |
-| Reset test, unknown outputs (RTL, netlist, slow SDF) | 0 | 0 | yes |
-| Worst slack, slow and fast Liberty, 5% derate | 0 ns or more | 30.543 ns (setup, slow) | yes |
-| Routing and DRC violations of the routed logic | 0 | 0 | yes |
+The four planted faults were each caught in that run: swapped mux gates by
+testpin_each_probe, three of the six output cells of the second stage's mirror left out
+of the layout by model_zero_slope_code (66.7 to 93.5), the gates of a follower pair
+exchanged in its common-centroid square by LVS, and the follower left enabled for probe 3
+by logic_bench.
 
 ## Running it
 
@@ -178,11 +185,10 @@ READINGS.csv` prints the code); doc/trim_procedure.rst describes the test sequen
 its yield.
 
 `make check` is the test command. `.ci/run` installs what it needs into a virtual
-environment under build/ and then runs it. On the clean clone of e5bad43, `make check` took
-2882 s (48 minutes) on 8 cores, as `.ci/run` prints at the end, while other simulations
-shared the machine; the pip install before it is not in that figure. That is over the
-30 minutes that CI aims at. The trim search over 48 mismatch samples on the extracted core
-is most of it.
+environment under build/ and then runs it. On the clean clone of bfd3729, `make check` took
+2550 s (43 minutes) on 8 cores with nothing else running, as `.ci/run` prints at the end;
+the pip install before it is not in that figure. That is over the 30 minutes that CI aims
+at. The trim search over 48 mismatch samples on the extracted core is most of it.
 
 ## Open items
 
