@@ -194,8 +194,11 @@ at. The trim search over 48 mismatch samples on the extracted core is most of it
 
 Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The row not met is junction_share
-(above). Three matched pairs of the drawn core stand side by side between dummies rather
-than in common centroid (doc/layout.rst).
+(above). CI takes 43 minutes against its aim of 30. Three matched pairs of the drawn core
+stand side by side between dummies rather than in common centroid (doc/layout.rst). The
+rows on whole-circuit benches are printed by signoff as on the schematic, because the test
+path and the logic around the extracted core are not drawn, and signoff reads inner nets of
+the extracted core only by their flat names.
 
 The production trim meets the specification's 150 ppm/C in every draw of its yield run, but
 it chooses a code more than one away from the best in 250 of 900 draws of the model and in
