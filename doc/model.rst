@@ -105,7 +105,9 @@ A run takes about 20 s, most of it the five sessions of the core.
 Results
 -------
 
-From ``signoff sim signoff/varve.toml model`` at each corner, extracted core:
+From ``signoff sim signoff/varve.toml model`` at each corner on commit 0535b5e, extracted
+core. The clean-clone CI run of commit bfd3729 gave the same vref_error_mv and
+zero_slope_code.
 
 ====================== ====== ====== ======
 Figure                 tt     slow   fast

@@ -299,7 +299,8 @@ passes VREF with a VGS just under threshold. The margin row is asked at slow onl
 the fast figure is given for comparison.
 
 The logic's own checks gave these figures (``signoff sim signoff/varve.toml logic -j 1``
-and ``flow -j 1``):
+and ``flow -j 1`` on commit 737b0ee; the clean-clone CI run of commit bfd3729 gave the same
+failures, unknown outputs, slack and violations):
 
 .. list-table::
    :header-rows: 1

@@ -156,24 +156,18 @@ def main(argv=None):
          [f"+sdf={sdf['slow']}"]),
     ]
 
-    failures = 0
-    unknown = 0
+    totals = {"failures": 0, "unknown_outputs": 0}
     broken = 0
-    for name, top, sources, timed, plusargs in runs:
-        result = simulate(work, name, top, sources, timed, plusargs, "failures")
-        if result is None:
-            broken += 1
-        else:
-            failures += result
-    for name, top, sources, timed, plusargs in checks:
-        result = simulate(work, name, top, sources, timed, plusargs, "unknown_outputs")
-        if result is None:
-            broken += 1
-        else:
-            unknown += result
+    for figure, group in (("failures", runs), ("unknown_outputs", checks)):
+        for name, top, sources, timed, plusargs in group:
+            result = simulate(work, name, top, sources, timed, plusargs, figure)
+            if result is None:
+                broken += 1
+            else:
+                totals[figure] += result
 
-    print(f"failures = {failures}")
-    print(f"unknown_outputs = {unknown}")
+    for figure, total in totals.items():
+        print(f"{figure} = {total}")
     if broken:
         print(f"{broken} runs did not finish, so the figures above are incomplete")
         return 1
