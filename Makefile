@@ -78,9 +78,10 @@ crossings: all layout
 	scripts/crossings.sh
 
 # Production trim on the core model over the three corners and 300 mismatch draws each.
-# The corners are the model bench's fit and the spread is the trim bench's mismatch
-# samples, both from an earlier signoff run.
-TRIM_RUNS ?= build/signoff/varve/spec/trim
+# The corners are the model bench's fit and the spread is the mismatch samples of the
+# full-grid trim search, every code at every temperature, from earlier runs of
+# `signoff sim signoff/varve.toml trim_full` and of the model bench.
+TRIM_RUNS ?= build/signoff/varve.sim.trim_full/spec/trim_full
 MODEL_RUNS ?= build/signoff/varve/spec/model
 .PHONY: trim-yield
 trim-yield:

@@ -488,6 +488,32 @@ Trim search in fewer sessions
    does not decide it.
    *Kept:* the chain in steps of 5 C with every code at every temperature.
 
+Trim search chained by the anchor code alone
+   *Seen:* with the chain in steps of 5 C the trim bench's 51 runs took 9666 s of the job
+   time of the CI run of bfd3729 (58 %), about 190 s a run, and up to 411 s in slow
+   mismatch samples, where 7 of the 16 codes of a session fell back to gmin stepping at
+   every temperature from 20 C down (slow sample 7, codes 0 to 15).
+   *Cause:* 65 sessions of about 1.3 s of netlist expansion, and 1040 operating points of
+   which about 800 only decide that their code is not the best. In a group's session every
+   code starts from the group's first code, and at the cold end of a slow sample the codes
+   far from it did not converge by Newton.
+   *Fix:* ``varve/trim_search.py`` chains code 32 alone, one point a session, out to 0 and
+   70 C in steps of up to 10 C. Every code at 0 and 70 C then starts from code 32's
+   solution at the same temperature, in four group sessions a temperature, as at 27 C, and
+   the seven codes about the code whose end points lie closest are solved at the other
+   temperatures from the chain's solution at most 5 C away. The window grows until no
+   code outside it can beat its best: a code's box spread is at least the difference of
+   its end points. That is 28 sessions and about 330 points. On the 51 netlists of the CI
+   run of 8732ca3, six at a time, each run took 53 to 64 s and no point fell back to gmin
+   stepping but the anchor's; every run chose the same best code, two needed a second
+   round of one more code, tc moved by at most 0.22 ppm/C and the slopes by at most
+   0.17 uV/C. The largest moves were at code 15, the last of its group: at tt sample 5,
+   0 C, the old search read 736.4395 mV, the new one 736.4483 mV, and the same point at
+   reltol = 1e-7 reads 736.4515 mV. ``signoff sim signoff/varve.toml trim --corner tt
+   --samples 0 -j 1`` took 61 s, against 181 s for the old search the same day. The
+   old search stays as the ``trim_full`` bench, which no row reads, for the trim yield on
+   transistor curves (``make trim-yield`` reads its runs).
+
 Layout
 ------
 

@@ -126,7 +126,11 @@ three corners, 300 mismatch draws each. The corners are the parameters that the
 ``model`` bench fitted to the extracted core, and the mismatch is the spread of the same
 model fitted to each of the trim bench's 16 samples at that corner, taken as a
 multivariate normal about the model fitted to the trim bench's own corner run. Both are
-read from an earlier ``signoff run`` (``TRIM_RUNS`` and ``MODEL_RUNS`` name the folders).
+read from earlier runs (``TRIM_RUNS`` and ``MODEL_RUNS`` name the folders). The trim
+bench now solves whole curves only about the best code (doc/failures.rst), so
+``TRIM_RUNS`` is by default the full-grid search of ``signoff sim signoff/varve.toml
+trim_full``, every code at every temperature; in the run of e5bad43 below, the trim bench
+was still that search.
 For each draw the tester's readings are taken from the model at 0 and 70 C with the
 standard sequence, and each reading gets its error:
 

@@ -1,5 +1,6 @@
 """Datasheet plots from the data files that the benches leave in a signoff run folder."""
 import argparse
+import glob
 import math
 import os
 import re
@@ -19,7 +20,6 @@ from varve.spicerun import SimulationError, read_columns  # noqa: E402
 CORNERS = ["tt", "slow", "fast"]
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 CODES = 64
-GROUPS = [0, 16, 32, 48]
 TEMPS = list(range(0, 71, 5))
 TEST_EVENTS_MS = [5, 6, 7, 8, 9, 10, 11, 12, 17, 18, 23, 24]
 
@@ -46,26 +46,26 @@ def printed_figures(log_path):
     return figures
 
 
-def trim_curves(folder):
-    """VREF by temperature and code, and at 27 C by code, from one trim search run."""
-    by_temp = {}
-    for temp in TEMPS:
-        by_temp[temp] = _trim_session(folder, f"trim_{temp}c", temp)
-    room = _trim_session(folder, "trim_room", 27)
-    return by_temp, room
+def trim_points(folder):
+    """VREF by (temperature, code) from every session file of one trim search run.
 
-
-def _trim_session(folder, prefix, temp):
-    volts = {}
-    for first in GROUPS:
-        for row in read_columns(os.path.join(folder, f"{prefix}_from{first}.txt"), 6):
-            code = round(row[1])
+    The trim bench solves every code at 0, 27 and 70 C and whole curves only about the best
+    code; the trim_full bench solves every code everywhere. Both name their sessions trim_*.
+    """
+    points = {}
+    for path in sorted(glob.glob(os.path.join(folder, "trim_*.txt"))):
+        for row in read_columns(path, 6):
+            code, temp = round(row[1]), round(row[2])
             if abs(row[1] - code) > 1e-6 or abs(row[2] - temp) > 1e-6:
-                raise DataError(f"{folder}/{prefix}_from{first}.txt holds code {row[1]} at {row[2]} C")
-            volts[code] = row[3]
-    if sorted(volts) != list(range(CODES)):
-        raise DataError(f"{folder}/{prefix}_*.txt lacks codes at {temp} C")
-    return volts
+                raise DataError(f"{path} holds code {row[1]} at {row[2]} C")
+            points.setdefault((temp, code), row[3])
+    return points
+
+
+def point(points, folder, temp, code):
+    if (temp, code) not in points:
+        raise DataError(f"{folder}/trim_*.txt holds no VREF of code {code} at {temp} C")
+    return points[(temp, code)]
 
 
 def two_columns(path):
@@ -106,13 +106,13 @@ def plot_trim(folders, out):
         best = printed_figures(os.path.join(run, "command.log")).get("best_code")
         if best is None:
             raise DataError(f"{run}/command.log prints no best_code")
-        curves[corner] = (run, int(best), *trim_curves(run))
+        curves[corner] = (run, int(best), trim_points(run))
     if not curves:
         return
 
     figure, axes = small_figure()
-    for corner, (run, best, by_temp, room) in curves.items():
-        volts = [by_temp[temp][best] * 1e3 for temp in TEMPS]
+    for corner, (run, best, points) in curves.items():
+        volts = [point(points, run, temp, best) * 1e3 for temp in TEMPS]
         axes.plot(TEMPS, volts, "o-", markersize=3, color=COLOURS[corner], label=f"{corner}, code {best}")
         print(f"temperature plot, {corner}: {run}")
     axes.set_xlabel("Temperature (C)")
@@ -123,9 +123,9 @@ def plot_trim(folders, out):
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 5.0), dpi=100, sharex=True)
     codes = list(range(CODES))
-    for corner, (run, best, by_temp, room) in curves.items():
-        slopes = [(by_temp[70][code] - by_temp[0][code]) / 70 * 1e6 for code in codes]
-        top.plot(codes, [room[code] * 1e3 for code in codes], color=COLOURS[corner], label=corner)
+    for corner, (run, best, points) in curves.items():
+        slopes = [(point(points, run, 70, code) - point(points, run, 0, code)) / 70 * 1e6 for code in codes]
+        top.plot(codes, [point(points, run, 27, code) * 1e3 for code in codes], color=COLOURS[corner], label=corner)
         bottom.plot(codes, slopes, color=COLOURS[corner], label=corner)
         bottom.plot([best], [slopes[best]], "o", color=COLOURS[corner], markersize=4)
     top.set_ylabel("VREF at 27 C (mV)")

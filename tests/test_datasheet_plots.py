@@ -9,8 +9,11 @@ plots = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(plots)
 
 
+GROUPS = [0, 16, 32, 48]
+
+
 def write_session(folder, prefix, temp, vref, skip=None, temp_written=None):
-    for first in plots.GROUPS:
+    for first in GROUPS:
         with open(os.path.join(folder, f"{prefix}_from{first}.txt"), "w") as handle:
             for code in range(first, first + 16):
                 if code == skip:
@@ -31,28 +34,56 @@ def trim_run(folder, best=20, slope_uv=5.0):
     return vref
 
 
-def test_trim_curves_read_every_code(tmp_path):
+def test_trim_points_read_every_code(tmp_path):
     vref = trim_run(str(tmp_path))
-    by_temp, room = plots.trim_curves(str(tmp_path))
-    assert room[63] == pytest.approx(vref(63, 27))
-    slope = (by_temp[70][0] - by_temp[0][0]) / 70 * 1e6
+    points = plots.trim_points(str(tmp_path))
+    assert plots.point(points, "run", 27, 63) == pytest.approx(vref(63, 27))
+    slope = (points[(70, 0)] - points[(0, 0)]) / 70 * 1e6
     assert slope == pytest.approx(-100.0)
-    slope = (by_temp[70][40] - by_temp[0][40]) / 70 * 1e6
+    slope = (points[(70, 40)] - points[(0, 40)]) / 70 * 1e6
     assert slope == pytest.approx(100.0)
+
+
+def test_a_window_run_gives_the_best_curve_and_the_ends(tmp_path):
+    def vref(code, temp):
+        return 0.7 + 1e-3 * code + 5e-6 * (code - 20) * temp
+
+    folder = str(tmp_path)
+    for prefix, temp in (("trim_0c", 0), ("trim_70c", 70), ("trim_room", 27)):
+        write_session(folder, prefix, temp, vref)
+    with open(os.path.join(folder, "trim_window1_from27c.txt"), "w") as handle:
+        for temp in plots.TEMPS[1:-1]:
+            for code in (19, 20, 21):
+                handle.write(f" 1.8 {code}.0 {temp}.0 {vref(code, temp):.9e} 0.3 0.5\n")
+    points = plots.trim_points(folder)
+    assert [plots.point(points, folder, temp, 20) for temp in plots.TEMPS] == pytest.approx(
+        [vref(20, temp) for temp in plots.TEMPS])
+    with pytest.raises(plots.DataError):
+        plots.point(points, folder, 35, 40)
 
 
 def test_missing_code_fails(tmp_path):
     trim_run(str(tmp_path))
     write_session(str(tmp_path), "trim_35c", 35, lambda code, temp: 0.7, skip=17)
+    points = plots.trim_points(str(tmp_path))
     with pytest.raises(plots.DataError):
-        plots.trim_curves(str(tmp_path))
+        plots.point(points, str(tmp_path), 35, 17)
 
 
-def test_wrong_temperature_fails(tmp_path):
+def test_wrong_temperature_leaves_no_point_at_27_c(tmp_path):
     trim_run(str(tmp_path))
     write_session(str(tmp_path), "trim_room", 27, lambda code, temp: 0.7, temp_written=25)
+    points = plots.trim_points(str(tmp_path))
     with pytest.raises(plots.DataError):
-        plots.trim_curves(str(tmp_path))
+        plots.point(points, str(tmp_path), 27, 0)
+
+
+def test_a_code_between_codes_fails(tmp_path):
+    trim_run(str(tmp_path))
+    with open(tmp_path / "trim_0c_from0.txt", "a") as handle:
+        handle.write("1.8 0.5 0 0.7 0.3 0.5\n")
+    with pytest.raises(plots.DataError):
+        plots.trim_points(str(tmp_path))
 
 
 def test_garbled_file_fails(tmp_path):
@@ -60,7 +91,7 @@ def test_garbled_file_fails(tmp_path):
     with open(tmp_path / "trim_0c_from0.txt", "a") as handle:
         handle.write("1.8 0 0 garbled 0.3 0.5\n")
     with pytest.raises(plots.SimulationError):
-        plots.trim_curves(str(tmp_path))
+        plots.trim_points(str(tmp_path))
 
 
 def test_printed_figures_keep_the_last_value(tmp_path):

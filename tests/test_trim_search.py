@@ -3,6 +3,7 @@ import math
 import pytest
 
 from varve import trim_search
+from varve.measure import box_tc_ppm
 from varve.spicerun import SimulationError, read_columns
 
 TEMPS = [float(t) for t in range(0, 71, 5)]
@@ -43,6 +44,51 @@ def test_one_carry_reversal_is_counted():
     assert figures["reversals"] == 1
     assert figures["min_step_code"] == 31
     assert figures["min_step_uv"] == pytest.approx(-50, abs=1e-6)
+
+
+def window_parts(best, codes):
+    sweeps, room = synthetic(best)
+    ends = {code: (volts[0], volts[-1]) for code, (_, volts) in sweeps.items()}
+    return {code: sweeps[code] for code in codes}, ends, room
+
+
+@pytest.mark.parametrize("best", [0, 12, 40, 63])
+def test_the_window_search_gives_the_figures_of_the_whole_grid(best):
+    sweeps, room = synthetic(best)
+    ends = {code: (volts[0], volts[-1]) for code, (_, volts) in sweeps.items()}
+    window = trim_search.first_window(ends)
+    assert len(window) == trim_search.WINDOW and best in window
+    curves = {code: sweeps[code] for code in window}
+    assert trim_search.open_codes(curves, ends) == []
+    assert trim_search.figures(curves, ends, room) == trim_search.analyse(sweeps, room)
+
+
+def test_a_window_that_misses_the_best_code_stays_open():
+    curves, ends, room = window_parts(30, range(20, 27))
+    assert 30 in trim_search.open_codes(curves, ends)
+    with pytest.raises(SimulationError):
+        trim_search.figures(curves, ends, room)
+
+
+def test_the_box_floor_never_exceeds_the_box_coefficient():
+    sweeps, _ = synthetic(20)
+    for code, (temps, volts) in sweeps.items():
+        assert trim_search.box_floor_ppm(volts[0], volts[-1]) <= box_tc_ppm(temps, volts) + 1e-12
+    # a curve whose whole spread lies between its ends meets the floor
+    line = [0.75 + 1e-5 * t for t in TEMPS]
+    assert trim_search.box_floor_ppm(line[0], line[-1]) == pytest.approx(box_tc_ppm(TEMPS, line), rel=0.01)
+
+
+def test_the_chain_and_the_window_sessions_reach_every_temperature():
+    solved = {trim_search.ROOM}
+    for temp, start in trim_search.CHAIN:
+        assert start in solved and abs(temp - start) <= 10
+        solved.add(temp)
+    assert {trim_search.TEMPS[0], trim_search.TEMPS[-1]} <= solved
+    inner = sorted(temp for temps in trim_search.WINDOW_FROM.values() for temp in temps)
+    assert inner == trim_search.TEMPS[1:-1]
+    for start, temps in trim_search.WINDOW_FROM.items():
+        assert start in solved and all(abs(temp - start) <= 5 for temp in temps)
 
 
 def test_a_missing_code_fails():
@@ -113,8 +159,8 @@ def write_session(path, temp, codes, vref=0.719):
 def test_session_file_is_read_by_code(tmp_path):
     path = tmp_path / "s.txt"
     write_session(path, 5, [32, 0, 1])
-    rows = trim_search.read_session(str(path), 5, [32, 0, 1], 1.8)
-    assert rows[0][0] == pytest.approx(0.719) and rows[32][0] == pytest.approx(0.7222)
+    rows = trim_search.read_session(str(path), [(5, 32), (5, 0), (5, 1)], 1.8)
+    assert rows[(5, 0)][0] == pytest.approx(0.719) and rows[(5, 32)][0] == pytest.approx(0.7222)
 
 
 @pytest.mark.parametrize(
@@ -126,7 +172,7 @@ def test_session_file_that_differs_from_the_deck_fails(tmp_path, temp, codes, as
     path = tmp_path / "s.txt"
     write_session(path, temp, codes)
     with pytest.raises(SimulationError):
-        trim_search.read_session(str(path), 5, asked, 1.8)
+        trim_search.read_session(str(path), [(5, code) for code in asked], 1.8)
 
 
 def test_sessions_that_differ_at_the_anchor_fail():
@@ -142,7 +188,7 @@ def test_dead_point_in_a_session_fails(tmp_path):
     path = tmp_path / "s.txt"
     path.write_text("1.8 32 5 0.00072 0.525 0.0025\n")
     with pytest.raises(SimulationError):
-        trim_search.read_session(str(path), 5, [32], 1.8)
+        trim_search.read_session(str(path), [(5, 32)], 1.8)
 
 
 def test_nodesets_leave_out_driven_and_internal_nodes_and_put_islands_on(tmp_path):

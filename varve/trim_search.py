@@ -1,9 +1,11 @@
 """Trim search over the 64 codes of the reference core.
 
-Every code is solved at 27 C and at the 15 temperatures from 0 to 70 C in steps of 5 C.
-The figures are the box coefficient at the best code, its upturn at 70 C over the line
-fitted from 0 to 40 C, the end-point slopes at codes 0, 1, 63 and the best one, and the
-reversals and smallest step of VREF over the codes at 27 C.
+Every code is solved at 0, 27 and 70 C, and the codes about the best one at the 15
+temperatures from 0 to 70 C in steps of 5 C; `open_codes` proves that no code outside them
+can have a lower box coefficient (`--full` solves every code at every temperature). The
+figures are the box coefficient at the best code, its upturn at 70 C over the line fitted
+from 0 to 40 C, the end-point slopes at codes 0, 1, 63 and the best one, and the reversals
+and smallest step of VREF over the codes at 27 C.
 """
 import os
 import re
@@ -45,6 +47,15 @@ OFF_LEVEL = "clamp"
 GROUP = 16
 GROUPS = {f"from{first}": list(range(first, first + GROUP)) for first in range(0, CODES, GROUP)}
 COLUMNS = "v(code) v(tnode) v(vref) v(vctat) v(vptat1)"
+# The window search chains the anchor code alone out from 27 C, one point a session, in
+# steps of up to 10 C: (temperature, the one whose solution starts it).
+CHAIN = [(20, ROOM), (10, 20), (0, 10), (35, ROOM), (45, 35), (55, 45), (65, 55), (70, 65)]
+# The window's codes at the temperatures between the ends, each from the chain's solution
+# at most 5 C away.
+WINDOW_FROM = {ROOM: [25, 30], 20: [20, 15], 10: [10, 5], 35: [35, 40], 45: [45, 50],
+               55: [55, 60], 65: [65]}
+# Codes in the first window, about the code whose end points lie closest
+WINDOW = 7
 
 
 def gate_levels(code, vdd):
@@ -57,14 +68,16 @@ def bit_expression(bit, vdd):
     return f"{vdd}*(floor({whole}/{2 ** bit}) - 2*floor({whole}/{2 ** (bit + 1)}))"
 
 
-def deck(header, netlist, vdd, temp, codes, data, nodesets=(), dump=None):
-    """One ngspice session: operating points at one temperature for the given codes.
+def deck(header, netlist, vdd, points, data, nodesets=(), dumps=None):
+    """One ngspice session: an operating point at each (temperature, code) of `points`.
 
-    The session starts each point from `nodesets`, a solution already found, and prints
-    all of its node voltages at the first code into `dump` for the next session.
+    The session starts every point from `nodesets`, a solution already found, and prints
+    all of its node voltages after the points named in `dumps` ({index: file}) for later
+    sessions.
     """
+    temps = sorted({temp for temp, _ in points})
     lines = [
-        f"* varve_core trim search at {temp} C",
+        f"* varve_core trim search at {', '.join(str(temp) for temp in temps)} C",
         f".include {header}",
         f".include {netlist}",
         OPTIONS,
@@ -78,11 +91,15 @@ def deck(header, netlist, vdd, temp, codes, data, nodesets=(), dump=None):
         lines.append(f"bg{bit} d{bit} 0 v = {bit_expression(bit, vdd)}")
         lines.append(f"rg{bit} d{bit} g{bit} 10k")
     lines += list(nodesets)
-    lines += [".control", "set wr_singlescale", "set appendwrite", f"option temp={temp}"]
-    for index, code in enumerate(codes):
+    lines += [".control", "set wr_singlescale", "set appendwrite"]
+    current = None
+    for index, (temp, code) in enumerate(points):
+        if temp != current:
+            lines.append(f"option temp={temp}")
+            current = temp
         lines += [f"alter vcode dc = {code}", "op"]
-        if index == 0 and dump:
-            lines.append(f"print all > {dump}")
+        if dumps and index in dumps:
+            lines.append(f"print all > {dumps[index]}")
         lines.append(f"wrdata {data} {COLUMNS}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -151,21 +168,21 @@ def check_anchor(gmin_stepped, from_nodesets):
         )
 
 
-def read_session(path, temp, codes, vdd):
-    """VREF, VCTAT and VPTAT1 by code from one session's wrdata file.
+def read_session(path, points, vdd):
+    """VREF, VCTAT and VPTAT1 by (temperature, code) from one session's wrdata file.
 
     Each row holds the op scale, the code, the temperature and the three nodes; the rows
-    must hold the codes asked for, in order, at the session's temperature.
+    must hold the points asked for, in order.
     """
     rows = read_columns(path, 6)
-    if len(rows) != len(codes):
-        raise SimulationError(f"{path}: {len(rows)} points, expected {len(codes)}")
+    if len(rows) != len(points):
+        raise SimulationError(f"{path}: {len(rows)} points, expected {len(points)}")
     result = {}
-    for code, row in zip(codes, rows):
+    for (temp, code), row in zip(points, rows):
         if abs(row[1] - code) > 1e-6 or abs(row[2] - temp) > 1e-6:
             raise SimulationError(f"{path}: code {row[1]:g} at {row[2]:g} C, expected {code} at {temp} C")
-        check_level(f"{path}, code {code}", row[3:], vdd)
-        result[code] = row[3:]
+        check_level(f"{path}, code {code} at {temp} C", row[3:], vdd)
+        result[(temp, code)] = row[3:]
     return result
 
 
@@ -174,27 +191,67 @@ def end_slope(temps, volts):
     return (volts[-1] - volts[0]) / (temps[-1] - temps[0]) * 1e6
 
 
-def analyse(sweeps, room):
-    """Figures from VREF against temperature at every code, and VREF at 27 C by code."""
-    if sorted(sweeps) != list(range(CODES)) or len(room) != CODES:
-        raise SimulationError("the search needs every code at every temperature")
-    tcs = {code: box_tc_ppm(*sweeps[code]) for code in sweeps}
-    ends = {code: end_slope(*sweeps[code]) for code in sweeps}
+def box_floor_ppm(v_cold, v_hot):
+    """The least box coefficient that a code with these end points can have, in ppm/C.
+
+    The box spread R is at least the end-point difference E, and the mean is at most the
+    lower end plus R, so the coefficient R / (mean * span) is at least E / ((low + E) * span).
+    """
+    rise = abs(v_hot - v_cold)
+    return rise / ((min(v_cold, v_hot) + rise) * (TEMPS[-1] - TEMPS[0])) * 1e6
+
+
+def open_codes(curves, ends):
+    """Codes without a whole curve whose end points leave room to beat the best code of
+    `curves`. An empty list proves that the best code of all 64 is among `curves`."""
+    best_tc = min(box_tc_ppm(*curve) for curve in curves.values())
+    return [code for code in sorted(ends)
+            if code not in curves and box_floor_ppm(*ends[code]) <= best_tc]
+
+
+def figures(curves, ends, room):
+    """Figures from VREF against temperature at the codes of `curves`, VREF at 0 and 70 C
+    (`ends`) and at 27 C (`room`) at every code. The best code must be among `curves`."""
+    if sorted(ends) != list(range(CODES)) or len(room) != CODES:
+        raise SimulationError("the search needs every code at 0, 27 and 70 C")
+    if not curves or any(list(temps) != TEMPS for temps, _ in curves.values()):
+        raise SimulationError(f"the curves must hold every temperature of {TEMPS}")
+    unsettled = open_codes(curves, ends)
+    if unsettled:
+        raise SimulationError(f"codes {unsettled} could beat the best of the curves")
+    tcs = {code: box_tc_ppm(*curves[code]) for code in curves}
+    span = TEMPS[-1] - TEMPS[0]
+    ends_uv = {code: (hot - cold) / span * 1e6 for code, (cold, hot) in ends.items()}
     best = best_code(tcs)
     step, step_code = smallest_step(room)
     return {
         "tc_ppm": tcs[best],
         "best_code": best,
         "reversals": reversals(room),
-        "slope_below_uv_per_c": ends[best] - ends[0],
-        "slope_above_uv_per_c": ends[CODES - 1] - ends[best],
-        "slope_step0_uv_per_c": ends[1] - ends[0],
-        "upturn_mv": upturn_mv(*sweeps[best]),
+        "slope_below_uv_per_c": ends_uv[best] - ends_uv[0],
+        "slope_above_uv_per_c": ends_uv[CODES - 1] - ends_uv[best],
+        "slope_step0_uv_per_c": ends_uv[1] - ends_uv[0],
+        "upturn_mv": upturn_mv(*curves[best]),
         "min_step_uv": step * 1e6,
         "min_step_code": step_code,
         "vref_best_v": room[best],
         "vref_mid_v": room[CODES // 2],
     }
+
+
+def analyse(sweeps, room):
+    """Figures from VREF against temperature at every code, and VREF at 27 C by code."""
+    if sorted(sweeps) != list(range(CODES)) or len(room) != CODES:
+        raise SimulationError("the search needs every code at every temperature")
+    ends = {code: (volts[0], volts[-1]) for code, (_, volts) in sweeps.items()}
+    return figures(sweeps, ends, room)
+
+
+def first_window(ends):
+    """The codes about the one whose end points lie closest, WINDOW codes in all."""
+    nearest = min(ends, key=lambda code: (abs(ends[code][1] - ends[code][0]), code))
+    low = min(max(nearest - WINDOW // 2, 0), CODES - WINDOW)
+    return list(range(low, low + WINDOW))
 
 
 def chains():
@@ -210,44 +267,109 @@ def chains():
     return pairs
 
 
-# A DC sweep of the core falls back to gmin stepping at every point (about 2800 Newton
-# iterations), so each point is an operating point started from the solution at the
-# nearest temperature already solved, one ngspice session a temperature and group.
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+class Search:
+    """ngspice sessions of one search in the run folder."""
 
-    def session(name, temp, codes, start=None, dump=None):
-        nodesets = read_nodesets(os.path.join(folder, start), codes) if start else ()
+    def __init__(self):
+        self.folder = os.environ["SIGNOFF_DIR"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.header, self.netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    def run(self, name, points, start=None, dumps=None):
+        codes = sorted({code for _, code in points})
+        nodesets = read_nodesets(os.path.join(self.folder, start), codes) if start else ()
         data = f"{name}.txt"
         # wrdata appends, so nothing of an earlier run may stay in the folder
-        for old in (data, dump):
-            if old and os.path.exists(os.path.join(folder, old)):
-                os.remove(os.path.join(folder, old))
-        run_deck(folder, name, deck(header, netlist, vdd, temp, codes, data, nodesets, dump))
-        return read_session(os.path.join(folder, data), temp, codes, vdd)
+        for old in [data] + list((dumps or {}).values()):
+            if os.path.exists(os.path.join(self.folder, old)):
+                os.remove(os.path.join(self.folder, old))
+        text = deck(self.header, self.netlist, self.vdd, points, data, nodesets, dumps)
+        run_deck(self.folder, name, text)
+        return read_session(os.path.join(self.folder, data), points, self.vdd)
 
-    # From no starting point: ngspice's gmin stepping finds the working point at code 32
-    anchor = session("trim_anchor", ROOM, [ANCHOR_CODE], dump=f"nodes{ROOM}_anchor.txt")
-    by_temp = {ROOM: {}}
-    for group, codes in GROUPS.items():
-        by_temp[ROOM].update(
-            session(f"trim_room_{group}", ROOM, codes, start=f"nodes{ROOM}_anchor.txt",
-                    dump=f"nodes{ROOM}_{group}.txt")
-        )
-    check_anchor(anchor[ANCHOR_CODE][0], by_temp[ROOM][ANCHOR_CODE][0])
-    room = [by_temp[ROOM][code][0] for code in range(CODES)]
+    def room(self):
+        """VREF at 27 C by code, each group from the anchor's solution."""
+        anchor = self.run("trim_anchor", [(ROOM, ANCHOR_CODE)], dumps={0: f"nodes{ROOM}_anchor.txt"})
+        by_code = {}
+        for group, codes in GROUPS.items():
+            solved = self.run(f"trim_room_{group}", [(ROOM, code) for code in codes],
+                              start=f"nodes{ROOM}_anchor.txt", dumps={0: f"nodes{ROOM}_{group}.txt"})
+            by_code.update({code: row for (_, code), row in solved.items()})
+        check_anchor(anchor[(ROOM, ANCHOR_CODE)][0], by_code[ANCHOR_CODE][0])
+        return [by_code[code][0] for code in range(CODES)]
+
+
+# A DC sweep of temperature carries each point's solution to the next, but it fell back
+# to gmin stepping (about 50000 iterations, a minute) going from 5 to 0 C at tt and at
+# most steps of one slow mismatch sample. So each point is an operating point started from
+# a solution at a nearby temperature, and every ngspice session spends about 1.3 s
+# expanding the netlist.
+def full_search():
+    """Every code at every temperature, each group chained from its own solution at the
+    temperature before, 65 sessions: the grid that the trim yield on transistor curves reads."""
+    search = Search()
+    room = search.room()
+    by_temp = {}
     for temp, start in chains():
         by_temp[temp] = {}
         for group, codes in GROUPS.items():
-            by_temp[temp].update(
-                session(f"trim_{temp}c_{group}", temp, codes, start=f"nodes{start}_{group}.txt",
-                        dump=f"nodes{temp}_{group}.txt")
-            )
+            solved = search.run(f"trim_{temp}c_{group}", [(temp, code) for code in codes],
+                                start=f"nodes{start}_{group}.txt", dumps={0: f"nodes{temp}_{group}.txt"})
+            by_temp[temp].update({code: row for (_, code), row in solved.items()})
     sweeps = {code: (TEMPS, [by_temp[temp][code][0] for temp in TEMPS]) for code in range(CODES)}
-    figures = analyse(sweeps, room)
-    for name, value in figures.items():
+    return analyse(sweeps, room)
+
+
+def window_search():
+    """Every code at 0, 27 and 70 C, and whole curves only where the best code can be.
+
+    The anchor code alone is chained out from 27 C; every code at 0 and 70 C starts from
+    its solution there, and the window's codes at the other temperatures from its solution
+    at the nearest chain temperature. The window grows until `open_codes` proves that no
+    code outside it can beat its best.
+    """
+    search = Search()
+    room = search.room()
+    for temp, start in CHAIN:
+        start_file = f"nodes{ROOM}_anchor.txt" if start == ROOM else f"nodes{start}_chain.txt"
+        search.run(f"trim_chain_{temp}c", [(temp, ANCHOR_CODE)], start=start_file,
+                   dumps={0: f"nodes{temp}_chain.txt"})
+    ends = {}
+    for temp in (TEMPS[0], TEMPS[-1]):
+        for group, codes in GROUPS.items():
+            solved = search.run(f"trim_{temp}c_{group}", [(temp, code) for code in codes],
+                                start=f"nodes{temp}_chain.txt")
+            for (_, code), row in solved.items():
+                ends.setdefault(code, {})[temp] = row[0]
+    ends = {code: (volts[TEMPS[0]], volts[TEMPS[-1]]) for code, volts in ends.items()}
+    by_point = {}
+    window = first_window(ends)
+    if os.path.exists(os.path.join(search.folder, "window_rounds.txt")):
+        os.remove(os.path.join(search.folder, "window_rounds.txt"))
+    for round_number in range(1, CODES):
+        for start, temps in WINDOW_FROM.items():
+            start_file = f"nodes{ROOM}_anchor.txt" if start == ROOM else f"nodes{start}_chain.txt"
+            points = [(temp, code) for temp in temps for code in window]
+            by_point.update(search.run(f"trim_window{round_number}_from{start}c", points,
+                                       start=start_file))
+        done = sorted({code for _, code in by_point})
+        curves = {}
+        for code in done:
+            inner = {temp: by_point[(temp, code)][0] for temp, point_code in by_point if point_code == code}
+            inner.update({TEMPS[0]: ends[code][0], TEMPS[-1]: ends[code][1]})
+            curves[code] = (TEMPS, [inner[temp] for temp in TEMPS])
+        window = open_codes(curves, ends)
+        with open(os.path.join(search.folder, "window_rounds.txt"), "a") as log:
+            log.write(f"round {round_number}: codes {done[0]} to {done[-1]}, {len(window)} more open\n")
+        if not window:
+            return figures(curves, ends, room)
+    raise SimulationError("the window did not close")
+
+
+def main(argv=None):
+    full = "--full" in (sys.argv[1:] if argv is None else argv)
+    result = full_search() if full else window_search()
+    for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
