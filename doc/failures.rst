@@ -512,7 +512,18 @@ Trim search chained by the anchor code alone
    reltol = 1e-7 reads 736.4515 mV. ``signoff sim signoff/varve.toml trim --corner tt
    --samples 0 -j 1`` took 61 s, against 181 s for the old search the same day. The
    old search stays as the ``trim_full`` bench, which no row reads, for the trim yield on
-   transistor curves (``make trim-yield`` reads its runs).
+   transistor curves (``make trim-yield`` reads its runs). The search run on those
+   netlists is that of commit e3cfed4.
+
+Supply current from a ten-millisecond transient
+   *Seen:* the ``current`` bench took 417 s at fast in the CI run of 8732ca3, for a DC
+   figure read as the average from 8 to 10 ms of a power-up transient.
+   *Fix:* the bench reads the current and the test path's VREF shift at the operating
+   point with abstol = 1 fA, and prints no figure where either core's VREF is not a
+   working point. ``signoff sim signoff/varve.toml current`` on commit e3cfed4 with the
+   change read 36.3117 nA at tt and 46.0963 nA at fast (the transient: 36.31 and
+   46.0964 nA), and a shift of 49.58 uV at fast (49.3 uV at 10 ms of the transient), in 49
+   and 57 s.
 
 Layout
 ------
