@@ -101,6 +101,7 @@ Device                      Schematic
 D1, D2 (stage 1)            nf = 10, fingers of 14 um
 D5, D6 units (stage 1)      nf = 2, fingers of 5 um
 M3, M4 (stage 1 and 2)      two 1/16 halves in parallel for each 1/8 unit
+D3, D4 (stage 1)            two 5/1.1 fingers in parallel for each 5/0.55 device
 D5 (stage 2)                nf = 5, fingers of 16 um
 D6 (stage 2)                nf = 4, fingers of 16 um
 ==========================  =============================================
@@ -122,7 +123,7 @@ Pair                Drawing
 MP1, MP2            MP2 in two halves on either side of MP1, each in its own well
 MN1, MN2            single 8 um fingers side by side, not common-centroid
 D1, D2 (stage 1)    D1 in two halves of five fingers around D2's ten
-D3, D4 (stage 1)    single 5 um fingers side by side, not common-centroid
+D3, D4 (stage 1)    one strip A B B A of 5/1.1 fingers between dummies
 D5, D6 (stage 1)    one strip of 16 fingers of 5 um, D6's two in the middle
 M1, M2 (stage 1)    a cross over three rows, M2 in the middle of four M1 units,
                     dummies at both ends of the middle row
@@ -144,7 +145,14 @@ their centres coincide whatever the row pitches are. The mirror cross of the fir
 has M1 twice in its middle row and once in each outer row, and there the two row pitches
 differ by 0.27 um, which leaves M1's centre 0.07 um above M2's.
 
-Three pairs are not common-centroid, because every split that would make them so broke
+The first stage's D3 and D4 are each two 5/1.1 fingers in parallel, the W/L of the
+single 5/0.55 finger they replace, drawn A B B A on shared diffusion (tail between the
+pairs, s2 in the middle). Fingers of 2.5 um had fallen in another bin and left VSD(D4)
+12.5 mV over 4VT at fast. The longer fingers kept the headroom rows at 25.2 mV at slow
+and raised them to 27.1 mV at fast (headroom bench, schematic), and moved the best code at
+tt from 14 to 12 (trim bench, extracted core).
+
+Two pairs are not common-centroid, because every split that would make them so broke
 one of the project's rows:
 
 - MN1 and MN2 of the bias loop are one 8 um finger each, their centres 9.2 um apart.
@@ -152,12 +160,16 @@ one of the project's rows:
   trim code went from 14 to 19 and the upturn at it to 1.08 mV at tt and 1.18 mV at
   slow, against 1 mV (trim bench, schematic). Halves of 8/16 in parallel keep the bin
   and the trim, but left the second stage's tail 24.0 mV over 4VT at slow (headroom
-  bench, schematic).
-- D3 and D4 of the first stage are one 5 um finger each. Fingers of 2.5 um left VSD(D4)
-  12.5 mV over 4VT at fast (headroom bench, schematic).
+  bench, schematic). Two strings of two 8/8 devices in series, in parallel, keep the
+  bin of every device, but the copies of MN2 in the loop stay single devices, and the
+  loop current fell from 1.94 to 1.57 nA at tt with VCTAT's slope at -1403 uV/C,
+  outside -1400 to -1000 (bias bench, schematic).
 - K3 and K4 are one 0.5/8 device each. Two 0.5/16 halves in parallel keep the bin but
   carry 17 % more at ss, and took the second stage's tail at slow to 22.7 mV (headroom
-  bench, schematic).
+  bench, schematic). Two strings of two 0.5/8 in series, in parallel, took it to
+  22.9 mV. Two 0.5/4 halves in series met the headroom rows (29.4 mV at slow, 26.0 mV
+  at fast, schematic) but are not drawn: their four halves do not fit the 3 x 3 square
+  that K3 and K4 share with the followers, where both followers are common-centroid.
 
 Results
 -------

@@ -168,9 +168,9 @@ set pmos_rows {
             {dummy p 14 0.35 1}
         }}
         {p_tail {
-            {dummy p 5 0.55 1}
-            {xd34_1 p 5 0.55 2 {p_g3 p_g4} {p_s1 p_tail p_s2}}
-            {dummy p 5 0.55 1}
+            {dummy p 5 1.1 1}
+            {xd34_1 p 5 1.1 4 {p_g3 p_g4 p_g4 p_g3} {p_s1 p_tail p_s2 p_tail p_s1}}
+            {dummy p 5 1.1 1}
         }}
         {vdd {
             {xmpc2 p 16 8 1 pc {b_d2 vctat}}

@@ -15,10 +15,13 @@ XD2 out fb s2 s2 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=10 ad=20.3 as=24.36 pd=
 
 * cross-coupled pairs
 * L sets VSD(D4) = VSG(D4) - VGS(D6), which falls by 40 mV from ss 0 C to ff 70 C, so it sits near 0.14 V at ff 70 C
-* One 5 um finger each. Two fingers of 2.5 um left VSD(D4) 12.5 mV over 4VT at fast
-* (headroom bench), so the pair is not split.
-XD3 s1 g3 tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.55 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XD4 s2 g4 tail tail sky130_fd_pr__pfet_01v8 w=5 l=0.55 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Each is two 5/1.1 fingers in parallel, the W/L of one 5/0.55 finger, so the layout
+* can cross D3 with D4. Fingers of 2.5 um fall in another bin and left VSD(D4) 12.5 mV
+* over 4VT at fast (headroom bench).
+XD3A s1 g3 tail tail sky130_fd_pr__pfet_01v8 w=5 l=1.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD3B s1 g3 tail tail sky130_fd_pr__pfet_01v8 w=5 l=1.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD4A s2 g4 tail tail sky130_fd_pr__pfet_01v8 w=5 l=1.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XD4B s2 g4 tail tail sky130_fd_pr__pfet_01v8 w=5 l=1.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * seven units against one give the third log term and lift vptat1 for the second stage
 * each unit two fingers of 5 um, as drawn, so D6 sits in the middle of D5's fourteen
 XD5A vdd s1 g3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
