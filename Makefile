@@ -79,11 +79,15 @@ crossings: all layout
 
 # Production trim on the core model over the three corners and 300 mismatch draws each.
 # The corners are the model bench's fit and the spread is the mismatch samples of the
-# full-grid trim search, every code at every temperature, from earlier runs of
-# `signoff sim signoff/varve.toml trim_full` and of the model bench.
-TRIM_RUNS ?= build/signoff/varve.sim.trim_full/spec/trim_full
+# full-grid trim search, every code at every temperature, which trim-full-runs solves on
+# the netlists of an earlier signoff run's trim bench.
+TRIM_BENCH_RUNS ?= build/signoff/varve/spec/trim
+TRIM_RUNS ?= build/trim_full
 MODEL_RUNS ?= build/signoff/varve/spec/model
-.PHONY: trim-yield
+.PHONY: trim-full-runs trim-yield
+trim-full-runs:
+	scripts/trim_full_runs.sh $(TRIM_BENCH_RUNS) $(TRIM_RUNS) 8
+
 trim-yield:
 	$(PYTHON) -m varve.trim_yield $(TRIM_RUNS) --model-runs $(MODEL_RUNS)
 

@@ -511,9 +511,9 @@ Trim search chained by the anchor code alone
    0 C, the old search read 736.4395 mV, the new one 736.4483 mV, and the same point at
    reltol = 1e-7 reads 736.4515 mV. ``signoff sim signoff/varve.toml trim --corner tt
    --samples 0 -j 1`` took 61 s, against 181 s for the old search the same day. The
-   old search stays as the ``trim_full`` bench, which no row reads, for the trim yield on
-   transistor curves (``make trim-yield`` reads its runs). The search run on those
-   netlists is that of commit e3cfed4.
+   old search stays as ``python3 -m varve.trim_search --full``, which ``make
+   trim-full-runs`` runs on the trim bench's netlists for the trim yield on transistor
+   curves. The search run on those netlists is that of commit e3cfed4.
 
 Supply current from a ten-millisecond transient
    *Seen:* the ``current`` bench took 417 s at fast in the CI run of 8732ca3, for a DC

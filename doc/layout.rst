@@ -174,36 +174,37 @@ one of the project's rows:
 Results
 -------
 
-From ``signoff run signoff/core.toml -j 2``:
+From ``signoff run signoff/core.toml`` in the CI run of commit b3455f1:
 
 =====================  =============================================
 Check                  Result
 =====================  =============================================
 DRC                    no violation, Magic's full rules and KLayout
-LVS                    250 devices and 12 ports match
+LVS                    252 devices and 12 ports match
 Area                   19526 um2, 123.2 x 158.1 um
-Wiring capacitance     4301 fF, extracted as capacitance only
+Wiring capacitance     4316 fF, extracted as capacitance only
 Planted fault          caught by LVS
 =====================  =============================================
 
 The core's own row simulates the extracted core alone at mid code (code 32, trim gates
 through 1 kOhm) for 10 ms after a 10 us supply ramp, with gmin = 1e-15. The schematic
-figures are from ``signoff sim signoff/core.toml core --schematic -j 2``, the extracted
-ones from the same command without ``--schematic``.
+figures are from ``signoff sim signoff/core.toml core --schematic -j 3`` on commit
+b3455f1, the extracted ones from the same command without ``--schematic``.
 
 =======  ==============  ==============  ===============  ===============  ========
 Corner   VREF extracted  VREF schematic  VCTAT extracted  VCTAT schematic  Supply
 =======  ==============  ==============  ===============  ===============  ========
-tt       0.75417 V       0.75417 V       0.33551 V        0.33551 V        32.3 nA
+tt       0.75449 V       0.75449 V       0.33551 V        0.33551 V        32.3 nA
 slow     0.75985 V       0.75983 V       0.37691 V        0.37691 V        23.7 nA
-fast     0.74833 V       0.74836 V       0.27020 V        0.27022 V        39.1 nA
+fast     0.74915 V       0.74925 V       0.27020 V        0.27022 V        39.1 nA
 =======  ==============  ==============  ===============  ===============  ========
 
 The supply current is the extraction's. The row holds VREF between 0.6 and 0.9 V at
-every corner. Of the 4301 fF of wiring, 446 fF sit between vref and vss, and vref sees
-3.0 fF from vdd.
+every corner. Of the 4316 fF of wiring, 446 fF sit between vref and vss, and vref sees
+2.8 fF from vdd.
 
-The project's rows that the finger counts move were run again on the schematic with
+The project's rows that the finger counts moved were run again, before the first
+stage's D3 and D4 were split, on the schematic with
 ``signoff sim signoff/varve.toml bias headroom loops psrr psrr_code0 line --corner X -j
 2`` and ``signoff sim signoff/varve.toml trim --corner X --samples 0 -j 2``, one corner
 at a time. Every row was met, and the tightest read:

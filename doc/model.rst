@@ -105,23 +105,21 @@ A run takes about 20 s, most of it the five sessions of the core.
 Results
 -------
 
-From ``signoff sim signoff/varve.toml model`` at each corner on commit 0535b5e, extracted
-core. The clean-clone CI run of commit bfd3729 gave the same vref_error_mv and
-zero_slope_code.
+From the ``model`` bench in the clean-clone CI run of commit b3455f1, extracted core.
 
 ====================== ====== ====== ======
 Figure                 tt     slow   fast
 ====================== ====== ====== ======
-vref_error_mv          0.52   0.46   0.58
-vref_error_held_out_mv 0.50   0.42   0.56
-zero_slope_code        14.0   10.2   17.2
-vref_mid_27c_v         0.7543 0.7618 0.7456
+vref_error_mv          0.48   0.43   0.54
+vref_error_held_out_mv 0.47   0.39   0.52
+zero_slope_code        12.1   8.8    14.7
+vref_mid_27c_v         0.7546 0.7621 0.7459
 trim_range_27c_mv      65.6   65.6   65.7
-psrr_100hz_db          46.3   43.4   46.8
-core_psrr_100hz_db     46.5   43.5   47.1
+psrr_100hz_db          46.4   43.2   46.9
+core_psrr_100hz_db     46.6   43.4   47.1
 ====================== ====== ====== ======
 
-The zero-slope codes agree with the best codes of the ``trim`` bench (14, 10 and 17).
+The zero-slope codes agree with the best codes of the ``trim`` bench (12, 9 and 15).
 The fitted parameters:
 
 ============== ========== ========== ==========
@@ -130,16 +128,16 @@ Parameter      tt         slow       fast
 vctat0         0.33549    0.34377    0.32593
 kctat          -1.2548e-3 -1.2487e-3 -1.2578e-3
 ctat_curvature -6.03      -5.10      -6.65
-n1             1.2742     1.2925     1.2597
-dvth1          0.0206     0.0176     0.0230
+n1             1.3022     1.3166     1.2919
+dvth1          0.0175     0.0150     0.0194
 n2             1.1615     1.1608     1.1624
-n2_cross       1.7475     1.7746     1.7253
-dvth2          0.00636    0.00507    0.00747
-leak           2.43e-7    3.39e-7    1.83e-7
-leak_ea        1.164      1.130      1.193
-line_gain      2.42e-4    8.28e-4    2.64e-4
-pole_hz        206        139        235
-coupling       0.0111     0.0115     0.0117
+n2_cross       1.7458     1.7729     1.7234
+dvth2          0.00644    0.00515    0.00756
+leak           2.43e-7    3.35e-7    1.82e-7
+leak_ea        1.165      1.133      1.194
+line_gain      2.27e-4    1.06e-3    2.43e-4
+pole_hz        201        133        229
+coupling       0.0108     0.0114     0.0113
 vdd0           1.8        1.4        1.95
 ============== ========== ========== ==========
 
@@ -156,4 +154,6 @@ Both terms of VGG2 that carry the mirror lose ln 2, and the fitted n2_cross fall
 81.2, 66.7 and 93.5 (tt, slow, fast), so the row model_zero_slope_code fails, while the
 model still agreed with the patched transistors within 0.43 to 0.57 mV. signoff's own run
 of the fault (``signoff run signoff/varve.toml --only faults``, stopped before its clean
-run of every row) failed the row at all three corners, with figures of 66.7 to 93.5.
+run of every row) failed the row at all three corners, with figures of 66.7 to 93.5. In
+the CI run of b3455f1, after the first stage's D3 and D4 were split, the fault read 62.1
+to 85.1.

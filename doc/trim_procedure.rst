@@ -127,10 +127,9 @@ three corners, 300 mismatch draws each. The corners are the parameters that the
 model fitted to each of the trim bench's 16 samples at that corner, taken as a
 multivariate normal about the model fitted to the trim bench's own corner run. Both are
 read from earlier runs (``TRIM_RUNS`` and ``MODEL_RUNS`` name the folders). The trim
-bench now solves whole curves only about the best code (doc/failures.rst), so
-``TRIM_RUNS`` is by default the full-grid search of ``signoff sim signoff/varve.toml
-trim_full``, every code at every temperature; in the run of e5bad43 below, the trim bench
-was still that search.
+bench solves whole curves only about the best code (doc/failures.rst), so ``make
+trim-full-runs`` first solves every code at every temperature on the netlists of the trim
+bench's 51 runs (``TRIM_BENCH_RUNS``), with ``python3 -m varve.trim_search --full``.
 For each draw the tester's readings are taken from the model at 0 and 70 C with the
 standard sequence, and each reading gets its error:
 
@@ -141,59 +140,60 @@ The best code is the one with the lowest box coefficient over 0 to 70 C in 5 C s
 and a draw is a miss when the chosen code's box coefficient is over the specification's
 150 ppm/C, or when the chosen code is more than one code from the best.
 
-The figures below are from ``make trim-yield`` on commit 7f83535, with
-``TRIM_RUNS`` set to the trim bench's runs of the CI run of commit e5bad43 (extracted
-core, 16 samples a corner) and ``MODEL_RUNS`` to the ``model`` bench of commit 0535b5e,
-run once at each corner with ``signoff sim signoff/varve.toml model --corner C -j 1``.
-Its zero-slope code was 14.0, 10.2 and 17.2 at tt, slow and fast. The seed is 1.
+The figures below are from ``make trim-yield`` on commit b3455f1, with ``TRIM_RUNS``
+made by ``make trim-full-runs`` from the trim bench's 51 netlists of the CI run of that
+commit (extracted core, 16 samples a corner) and ``MODEL_RUNS`` set to the same CI run's
+``model`` bench. Its zero-slope code was 12.1, 8.8 and 14.6 at tt, slow and fast. The
+seed is 1.
 
 ======  =====  ======  ==================  ==================  ========  ==============
 Corner  Draws  Misses  Box TC over 150     Code more than one  Worst TC  Worst distance
                        ppm/C               from the best       (ppm/C)   (codes)
 ======  =====  ======  ==================  ==================  ========  ==============
-tt      300    78      0                   78                  24.3      3
-slow    300    53      0                   53                  27.0      3
-fast    300    119     0                   119                 24.0      4
+tt      300    63      0                   63                  25.4      3
+slow    300    28      0                   28                  27.9      3
+fast    300    78      0                   78                  29.4      3
 ======  =====  ======  ==================  ==================  ========  ==============
 
-No draw comes near the specification's 150 ppm/C, and none is refused, but 250 of 900
-draws miss the code by two to four. More than half of that is the model and not the
-procedure. With the reading error set to zero, 149 draws still miss by two codes (48 at
-tt, 0 at slow, 101 at fast). The model, fitted to each of the trim bench's 51 runs, puts
-its best box code one code above its own zero-slope code in 36 runs and two codes above
-in 14, while the transistor curves of the same runs put them on the same code in 42 and
-one apart in 9. The model's VREF error of about 0.5 mV is as large as the bow that is
-left at the best code, so the model cannot place the best code to better than a code or
-two.
+No draw comes near the specification's 150 ppm/C, and none is refused, but 169 of 900
+draws miss the code by two or three. Part of that is the model and not the procedure.
+With the reading error set to zero, 72 draws still miss (22 at tt, 0 at slow, 50 at
+fast). The model's VREF error of about 0.5 mV is as large as the bow that is left at the
+best code, so the model cannot place the best code to better than a code or two.
 
-The same procedure was therefore run on the trim bench's own transistor curves as well
+The same procedure was therefore run on the transistor curves of the same 51 runs as well
 (``python3 -m varve.trim_yield RUNS --transistors --draws 10``, the same reading error,
-ten sets of readings for each of the 51 runs), and with other code sets and errors for
-comparison. Misses are draws with a code more than one from the best, since no run had a
-box coefficient over 150 ppm/C. An error of none drops both the voltage and the
-temperature error, and 0.1 mV keeps the 0.5 C.
+ten sets of readings for each run), and with other code sets and errors for comparison.
+Misses are draws with a code more than one from the best, since no run had a box
+coefficient over 150 ppm/C. An error of none drops both the voltage and the temperature
+error, takes one set of readings a run, and 0.1 mV keeps the 0.5 C. Every line is a run
+of ``python3 -m varve.trim_yield`` on commit b3455f1 with the options named.
 
 ==================================  ===========  =========  =======  ========  ==============
 Truth                               Codes        Error      Misses   Worst TC  Worst distance
 ==================================  ===========  =========  =======  ========  ==============
-model                               standard     0.5 mV     250/900  27.0      4
-model                               standard     none       149/900  22.2      2
-model                               standard     0.1 mV     157/900  22.2      3
-model                               0, 24, 63    0.5 mV     391/900  46.1      7
-model                               0, 63        0.5 mV     811/900  51.7      8
-transistor curves                   standard     0.5 mV     37/510   29.2      3
-transistor curves                   standard     none       0/51     22.4      1
-transistor curves                   0, 24, 63    0.5 mV     237/510  45.3      6
-transistor curves                   0, 63        0.5 mV     437/510  56.9      8
-transistor curves                   0, 63        none       51/51    38.2      4
+model                               standard     0.5 mV     169/900  29.4      3
+model                               standard     none       72/900   25.8      3
+model                               standard     0.1 mV     76/900   25.8      2
+model                               0, 24, 63    0.5 mV     350/900  45.7      6
+model                               0, 63        0.5 mV     750/900  51.4      7
+transistor curves                   standard     0.5 mV     20/510   28.0      3
+transistor curves                   standard     none       0/51     21.5      1
+transistor curves                   0, 24, 63    0.5 mV     200/510  45.6      6
+transistor curves                   0, 63        0.5 mV     411/510  58.1      7
+transistor curves                   0, 63        none       50/51    40.1      4
 ==================================  ===========  =========  =======  ========  ==============
 
-Three things follow. The log law alone, from codes 0 and 63, misses every transistor
-run even without reading error, which is why the leakage term is fitted. With 0.5 mV of
-reading error the slope at one code is known only to about 10 uV/C, while neighbouring
-codes near the best differ by about 5 uV/C, so the twelve codes of the standard
-sequence are needed to average it down. Three codes miss about half the time. The
-remaining misses on the transistor curves, 37 of 510, are two or three codes off and
-cost at most 29 ppm/C. The code criterion is unmet on the model in 250 of 900 draws and
-on the transistor curves in 37 of 510, and the box coefficient is met in every draw of
+Three things follow. The log law alone, from codes 0 and 63, misses 50 of the 51
+transistor runs even without reading error, which is why the leakage term is fitted.
+With 0.5 mV of reading error the slope at one code is known only to about 10 uV/C, while
+neighbouring codes near the best differ by about 5 uV/C, so the twelve codes of the
+standard sequence are needed to average it down. Three codes miss about 40 % of the time.
+The remaining misses on the transistor curves, 20 of 510, are two or three codes off and
+cost at most 28 ppm/C. The code criterion is unmet on the model in 169 of 900 draws and
+on the transistor curves in 20 of 510, and the box coefficient is met in every draw of
 both.
+
+The same study on commit 7f83535, with the trim bench's runs of the CI run of e5bad43,
+before the first stage's D3 and D4 were split, gave 250 of 900 misses on the model and
+37 of 510 on the transistor curves.

@@ -50,7 +50,7 @@ def trim_points(folder):
     """VREF by (temperature, code) from every session file of one trim search run.
 
     The trim bench solves every code at 0, 27 and 70 C and whole curves only about the best
-    code; the trim_full bench solves every code everywhere. Both name their sessions trim_*.
+    code; `--full` solves every code everywhere. Both name their sessions trim_*.
     """
     points = {}
     for path in sorted(glob.glob(os.path.join(folder, "trim_*.txt"))):

@@ -88,10 +88,9 @@ The picture is made from the built GDS by scripts/layout_png.py (`make layout-pn
 
 ## Results
 
-Figures are from the `.ci/run` on a clean clone of commit bfd3729 on 2026-12-25 (its
-build/signoff/varve/report.json and build/signoff/core/report.json). The rows that the
-earlier CI run of e5bad43 also judged gave the same figures in both, but for the keeper's
-margin (below), which now takes the routed logic. Each is the worst over
+Figures are from the `.ci/run` on a clean clone of commit b3455f1 on 2026-12-25 (its
+build/signoff/varve/spec/values.csv and build/signoff/core/spec/values.csv). Each is the
+worst over
 the tt (1.8 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.95 V, 70 C) corners, and the
 mismatch rows over 16 fixed-seed samples at each corner.
 
@@ -105,44 +104,44 @@ of signoff/core.toml run on the extraction alone.
 
 | Row | Limit | Worst figure | Where | Netlist | Met |
 |---|---|---|---|---|---|
-| VREF of the whole circuit, mid code | 0.675 to 0.825 V at tt | 0.7542 V | tt | extracted core | yes |
-| VREF of the whole circuit, mid code | 0.6 to 0.9 V | 0.7598 V (least 0.7484 V) | slow | extracted core | yes |
-| VREF of varve_core alone, mid code | 0.6 to 0.9 V | 0.7599 V (least 0.7483 V) | slow | extraction alone | yes |
-| Supply current of varve_core alone | 100 nA | 39.06 nA (tt 32.33) | fast | extraction alone | yes |
+| VREF of the whole circuit, mid code | 0.675 to 0.825 V at tt | 0.7545 V | tt | extracted core | yes |
+| VREF of the whole circuit, mid code | 0.6 to 0.9 V | 0.7598 V (least 0.7492 V) | slow | extracted core | yes |
+| VREF of varve_core alone, mid code | 0.6 to 0.9 V | 0.7598 V (least 0.7491 V) | slow | extraction alone | yes |
+| Supply current of varve_core alone | 100 nA | 39.05 nA (tt 32.33) | fast | extraction alone | yes |
 | Supply current, test mode off | 100 nA at tt | 36.31 nA | tt | extracted core | yes |
-| TC at best code, box method, 0 to 70 C | 150 ppm/C | 15.36 ppm/C (least 14.11) | slow | extracted core | yes |
-| TC at best code, mismatch | 150 ppm/C | 22.37 ppm/C (least 11.25) | slow sample 10 | extracted core | yes |
-| TC after trim, stretch | 60 ppm/C at tt | 14.40 ppm/C | tt | extracted core | yes |
+| TC at best code, box method, 0 to 70 C | 150 ppm/C | 13.64 ppm/C (least 10.67) | slow | extracted core | yes |
+| TC at best code, mismatch | 150 ppm/C | 21.51 ppm/C (least 9.47) | slow sample 2 | extracted core | yes |
+| TC after trim, stretch | 60 ppm/C at tt | 12.20 ppm/C | tt | extracted core | yes |
 | Reversals of VREF over the codes, with mismatch | 0 | 0 | every run | extracted core | yes |
-| Best code inside 1 to 62 | 1 to 62 | 10 to 18 | slow, fast | extracted core | yes |
-| Best code inside 1 to 62, mismatch | 1 to 62 | 9 to 25 | slow sample 14 | extracted core | yes |
-| PSRR at 100 Hz, 1.4 V | 30 dB | 41.09 dB | slow | extracted core | yes |
-| PSRR at 100 Hz, 1.4 V, varve_core alone | 30 dB | 41.77 dB | slow | extraction alone | yes |
-| PSRR at 1 MHz, 1.4 V, stretch | 40 dB | 53.25 dB | fast | extracted core | yes |
+| Best code inside 1 to 62 | 1 to 62 | 9 to 15 | slow, fast | extracted core | yes |
+| Best code inside 1 to 62, mismatch | 1 to 62 | 7 to 22 | slow sample 11 | extracted core | yes |
+| PSRR at 100 Hz, 1.4 V | 30 dB | 41.03 dB | slow | extracted core | yes |
+| PSRR at 100 Hz, 1.4 V, varve_core alone | 30 dB | 41.69 dB | slow | extraction alone | yes |
+| PSRR at 1 MHz, 1.4 V, stretch | 40 dB | 53.63 dB | fast | extracted core | yes |
 | Line regulation, 1.4 to 1.95 V | 4 %/V | 0.050 %/V | slow | extracted core | yes |
 | Line regulation, varve_core alone | 4 %/V | 0.045 %/V | slow | extraction alone | yes |
-| Settling 5 ms after a 10 us supply ramp, 0 and 70 C | 1 % | 0.140 % | slow, 0 C | extracted core | yes |
+| Settling 5 ms after a 10 us supply ramp, 0 and 70 C | 1 % | 0.149 % | slow, 0 C | extracted core | yes |
 | Start-up injection after settling | 1 % of the loop current | 0.0123 % | fast, 70 C | extracted core | yes |
 | Test-pin error against VREF | 3 mV | 0.0182 mV | fast | extracted core | yes |
-| VREF move 1 ms after a test-mode change | 1 mV | 0.531 mV | slow | extracted core | yes |
+| VREF move 1 ms after a test-mode change | 1 mV | 0.613 mV | slow | extracted core | yes |
 | Phase margin, first and second PTAT stage | 45 deg | 87.4 and 81.2 deg | slow, fast | schematic | yes |
 | Phase margin, test buffer, 10 and 100 pF | 45 deg | 69.8 deg (67.1 at 1.4 V) | fast, 100 pF | schematic | yes |
-| Model against transistors, 0 to 70 C, codes 0, 32 and 63 | 3 mV | 0.582 mV | fast | model against extracted core | yes |
+| Model against transistors, 0 to 70 C, codes 0, 32 and 63 | 3 mV | 0.537 mV | fast | model against extracted core | yes |
 | Logic bench, failed checks (RTL, netlist, slow and fast SDF) | 0 | 0 | | logic | yes |
 | Reset test in Icarus, unknown outputs | 0 | 0 | | logic | yes |
 | Worst slack, slow and fast Liberty, 5% derate | 0 ns or more | 30.54 ns | | routed logic | yes |
 | Routing and DRC violations of the routed logic | 0 | 0 | | routed logic | yes |
 
 The project's own rows from the design review are met but one, and `signoff run` prints
-them with the rows above. Among them: the first stage's headroom at slow is 25.21 mV
-against 25 mV, VDS(D3) of the second stage 145.2 mV at fast against 143 mV, the upturn at
-70 C 0.83 mV against 1 mV, the slope range on either side of the best code 90.4 and
-137.7 uV/C against 50, the test path's off leakage 0.31 pA out of VCTAT at fast, and the
+them with the rows above. Among them: the stages' headroom at slow is 25.21 mV
+against 25 mV, VDS(D3) of the second stage 145.4 mV at fast against 143 mV, the upturn at
+70 C 0.65 mV against 1 mV, the slope range on either side of the best code 83.7 and
+152.0 uV/C against 50, the test path's off leakage 0.31 pA out of VCTAT at fast, and the
 keeper and mux gates never conduct together, with 4.16 ns of margin at slow on the routed
 logic (3.83 ns on the synthesised netlist in the run of e5bad43). The model's zero-slope
-code is 10.2 to 17.2, and VREF settles within 1.1 uV 10 ms after a trim code change from
+code is 8.8 to 14.7, and VREF settles within 0.8 uV 10 ms after a trim code change from
 63 to 0, the production trim's wait. The one
-missed is junction_share: VREF moves 5.92 mV at slow and 70 C (tt 5.04, fast 4.40 mV)
+missed is junction_share: VREF moves 5.86 mV at slow and 70 C (tt 4.98, fast 4.36 mV)
 when the junction areas of the stages and the trim are taken away, against 0.5 mV. That is
 the on trim units' own junctions, and doc/failures.rst records the three attempts.
 
@@ -153,7 +152,7 @@ the transistors) are in doc/crossings.rst; every row held there.
 
 The four planted faults were each caught in that run: swapped mux gates by
 testpin_each_probe, three of the six output cells of the second stage's mirror left out
-of the layout by model_zero_slope_code (66.7 to 93.5), the gates of a follower pair
+of the layout by model_zero_slope_code (62.1 to 85.1), the gates of a follower pair
 exchanged in its common-centroid square by LVS, and the follower left enabled for probe 3
 by logic_bench.
 
@@ -173,7 +172,8 @@ make layout     # the core drawn by Magic into build/layout/varve_core.gds
 make layout-png # doc/varve_core.png from that GDS
 make crossings  # each block's shortest benches at the crossings of the ranges, outside CI
 make check      # what CI runs: build, unit tests, signoff run on each configuration, signoff/pending
-make trim-yield # production trim on the model over corners and mismatch, after a signoff run
+make trim-full-runs # every code at every temperature on the trim bench's netlists of a signoff run
+make trim-yield # production trim on the model over corners and mismatch, after trim-full-runs
 make datasheet-plots # the datasheet's plots in doc/ from the data files of signoff runs
 ```
 
@@ -185,25 +185,27 @@ READINGS.csv` prints the code); doc/trim_procedure.rst describes the test sequen
 its yield.
 
 `make check` is the test command. `.ci/run` installs what it needs into a virtual
-environment under build/ and then runs it. On the clean clone of bfd3729, `make check` took
-2550 s (43 minutes) on 8 cores with nothing else running, as `.ci/run` prints at the end;
-the pip install before it is not in that figure. That is over the 30 minutes that CI aims
-at. The trim search over 48 mismatch samples on the extracted core is most of it.
+environment under build/ and then runs it. On the clean clone of b3455f1, `make check` took
+1297 s (22 minutes) on 8 cores with nothing else running, as `.ci/run` prints at the end;
+the pip install before it is not in that figure. The trim search solves whole curves only
+about the best code, and its 51 runs on the extracted core took about a minute each
+(doc/failures.rst).
 
 ## Open items
 
 Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The row not met is junction_share
-(above). CI takes 43 minutes against its aim of 30. Three matched pairs of the drawn core
-stand side by side between dummies rather than in common centroid (doc/layout.rst). The
+(above). Two matched pairs of the drawn core, the bias loop's MN1 and MN2 and the second
+stage's K3 and K4, stand side by side between dummies rather than in common centroid; every
+PTAT pair is common-centroid (doc/layout.rst). The
 rows on whole-circuit benches are printed by signoff as on the schematic, because the test
 path and the logic around the extracted core are not drawn, and signoff reads inner nets of
 the extracted core only by their flat names.
 
 The production trim meets the specification's 150 ppm/C in every draw of its yield run, but
-it chooses a code more than one away from the best in 250 of 900 draws of the model and in
-37 of 510 reading sets on the trim bench's transistor curves, with 0.5 mV of reading error
-(doc/trim_procedure.rst).
+it chooses a code more than one away from the best in 169 of 900 draws of the model and in
+20 of 510 reading sets on the transistor curves of the CI run's trim netlists, with 0.5 mV
+of reading error (doc/trim_procedure.rst).
 
 Design failures met on the way are in doc/failures.rst, and the review of the plan with the
 run that covers each finding is in doc/design_review.rst.

@@ -18,9 +18,9 @@ Every figure below names its run and its netlist. The netlists are:
 | schematic | the block's own schematic with estimated wire loads |
 | model | the Verilog-A model of the core (doc/model.rst) |
 
-"CI run" is the `.ci/run` on a clean clone of commit e5bad43, whose spec/table.md and
-spec/values.csv hold the figures quoted here. The noise figures and three of the plots
-come from `signoff sim` runs on commit fd286e4, named where they are used.
+"CI run" is the `.ci/run` on a clean clone of commit b3455f1, whose spec/values.csv files
+hold the figures quoted here. The noise figures come from a `signoff sim` run on the same
+commit, and the production trim from runs named in its section.
 
 ## Pins
 
@@ -54,17 +54,17 @@ The waits are those of the production trim sequence (doc/trim_procedure.rst).
 
 | Figure | tt | slow | fast | Netlist and run |
 |---|---|---|---|---|
-| VREF at mid code, 27 C, untrimmed | 754.2 mV | 761.7 mV | 745.4 mV | extraction alone, trim search, CI run |
-| VREF at mid code, 27 C, mismatch sigma (16 samples) | 10.7 mV | 10.7 mV | 10.7 mV | extraction alone, trim search, CI run |
-| VREF at the best code, 27 C | 736.2 mV | 737.7 mV | 732.5 mV | extraction alone, trim search, CI run |
-| Temperature coefficient at the best code, 0 to 70 C | 14.4 ppm/C | 15.4 ppm/C | 14.1 ppm/C | extraction alone, trim search, CI run |
+| VREF at mid code, 27 C, untrimmed | 754.5 mV | 762.0 mV | 745.7 mV | extraction alone, trim search, CI run |
+| VREF at mid code, 27 C, mismatch sigma (16 samples) | 10.9 mV | 11.0 mV | 10.9 mV | extraction alone, trim search, CI run |
+| VREF at the best code, 27 C | 733.7 mV | 736.3 mV | 729.1 mV | extraction alone, trim search, CI run |
+| Temperature coefficient at the best code, 0 to 70 C | 12.2 ppm/C | 13.6 ppm/C | 10.7 ppm/C | extraction alone, trim search, CI run |
 | Supply current, test mode off | 36.3 nA | 26.6 nA | 46.1 nA | extracted core, schematic test path, `current` bench, CI run |
 | Supply current of the test buffer, enabled | 8.5 uA | 3.1 uA | 10.9 uA | schematic, `follower` bench, CI run |
-| PSRR at 100 Hz, 1.4 V | 42.9 dB | 41.1 dB | 43.0 dB | extracted core, schematic test path, `psrr` bench, CI run |
-| PSRR at 1 MHz, 1.4 V | 54.0 dB | 54.7 dB | 53.3 dB | as above |
-| Line regulation, 1.4 to 1.95 V | 0.038 %/V | 0.050 %/V | 0.025 %/V | extracted core, schematic test path, `line` bench, CI run |
-| Output noise density at 100 Hz | 7.78 uV/rtHz | 7.79 uV/rtHz | 8.24 uV/rtHz | extracted core, schematic test path, `noise` bench, `signoff sim` on fd286e4 |
-| Output noise, 0.1 to 10 Hz | 76.2 uV rms | 74.8 uV rms | 79.8 uV rms | as above |
+| PSRR at 100 Hz, 1.4 V | 42.9 dB | 41.0 dB | 43.1 dB | extracted core, schematic test path, `psrr` bench, CI run |
+| PSRR at 1 MHz, 1.4 V | 54.3 dB | 55.0 dB | 53.6 dB | as above |
+| Line regulation, 1.4 to 1.95 V | 0.036 %/V | 0.050 %/V | 0.022 %/V | extracted core, schematic test path, `line` bench, CI run |
+| Output noise density at 100 Hz | 7.73 uV/rtHz | 7.73 uV/rtHz | 8.20 uV/rtHz | extracted core, schematic test path, `noise` bench, `signoff sim` on b3455f1 |
+| Output noise, 0.1 to 10 Hz | 73.9 uV rms | 72.5 uV rms | 77.7 uV rms | as above |
 | Core area | 19526 um2 (123.2 x 158.1 um) | | | layout, build/signoff/core/report.json (varve_core.area_um2), CI run |
 
 The figures at slow and fast are taken at those corners' own supply and temperature,
@@ -82,41 +82,39 @@ and, for core_vref, signoff/core.toml.
 | Row | Limit | tt | slow | fast | Netlist | Run |
 |---|---|---|---|---|---|---|
 | core_current, supply current, test mode off | at most 100 nA at tt | 36.31 nA | | | extracted core, schematic test path | CI run |
-| tc, box method, best code, 0 to 70 C | at most 150 ppm/C | 14.40 | 15.36 | 14.11 | extraction alone | CI run |
-| tc_mismatch, 16 samples a corner | at most 150 ppm/C | 11.25 to 20.60 | 11.76 to 22.37 | 11.68 to 20.82 | extraction alone | CI run |
+| tc, box method, best code, 0 to 70 C | at most 150 ppm/C | 12.20 | 13.64 | 10.67 | extraction alone | CI run |
+| tc_mismatch, 16 samples a corner | at most 150 ppm/C | 9.62 to 18.98 | 11.08 to 21.51 | 9.47 to 18.13 | extraction alone | CI run |
 | trim_monotonic, reversals over the codes at 27 C | 0 | 0 | 0 | 0 | extraction alone | CI run |
 | trim_monotonic_mismatch | 0 | 0 in 16 | 0 in 16 | 0 in 16 | extraction alone | CI run |
-| trim_span, best code | 1 to 62 | 14 | 10 | 18 | extraction alone | CI run |
-| trim_span_mismatch | 1 to 62 | 12 to 20 | 9 to 15 | 15 to 25 | extraction alone | CI run |
-| psrr_100hz, 1.4 V | at least 30 dB | 42.86 | 41.09 | 43.03 | extracted core, schematic test path | CI run |
-| line_regulation, 1.4 to 1.95 V | at most 4 %/V | 0.0379 | 0.0498 | 0.0247 | extracted core, schematic test path | CI run |
-| settling, 5 ms after a 10 us ramp, 0 and 70 C | at most 1 % | 0.0026 | 0.140 | 0.0004 | extracted core, schematic test path | CI run |
+| trim_span, best code | 1 to 62 | 12 | 9 | 15 | extraction alone | CI run |
+| trim_span_mismatch | 1 to 62 | 10 to 18 | 7 to 13 | 12 to 22 | extraction alone | CI run |
+| psrr_100hz, 1.4 V | at least 30 dB | 42.93 | 41.03 | 43.07 | extracted core, schematic test path | CI run |
+| line_regulation, 1.4 to 1.95 V | at most 4 %/V | 0.0360 | 0.0502 | 0.0218 | extracted core, schematic test path | CI run |
+| settling, 5 ms after a 10 us ramp, 0 and 70 C | at most 1 % | 0.0027 | 0.149 | 0.0004 | extracted core, schematic test path | CI run |
 | test_pin_error, into the tester load | at most 3 mV | 0.0152 | 0.0138 | 0.0182 | extracted core, schematic test path | CI run |
-| test_mode_step, 1 ms after a change | at most 1 mV | 0.252 | 0.531 | 0.243 | extracted core, schematic test path | CI run |
-| tc_trimmed_typical (stretch) | at most 60 ppm/C at tt | 14.40 | | | extraction alone | CI run |
-| psrr_1mhz, 1.4 V (stretch) | at least 40 dB | 53.98 | 54.68 | 53.25 | extracted core, schematic test path | CI run |
-| function_typical, VREF at mid code | 0.675 to 0.825 V at tt | 0.7542 | | | extracted core, schematic test path | CI run |
-| function_corners, VREF at mid code | 0.6 to 0.9 V | 0.7542 | 0.7598 | 0.7484 | extracted core, schematic test path | CI run |
+| test_mode_step, 1 ms after a change | at most 1 mV | 0.251 | 0.613 | 0.243 | extracted core, schematic test path | CI run |
+| tc_trimmed_typical (stretch) | at most 60 ppm/C at tt | 12.20 | | | extraction alone | CI run |
+| psrr_1mhz, 1.4 V (stretch) | at least 40 dB | 54.34 | 55.04 | 53.63 | extracted core, schematic test path | CI run |
+| function_typical, VREF at mid code | 0.675 to 0.825 V at tt | 0.7545 | | | extracted core, schematic test path | CI run |
+| function_corners, VREF at mid code | 0.6 to 0.9 V | 0.7545 | 0.7598 | 0.7492 | extracted core, schematic test path | CI run |
 | startup_off, injection after settling, 0 and 70 C | at most 1 % of the loop current | 0.0053 | 0.0038 | 0.0123 | extracted core, schematic test path | CI run |
-| stage1_phase_margin | at least 45 deg | 87.49 | 87.37 | 87.78 | schematic | CI run |
-| stage2_phase_margin, 10 pF output | at least 45 deg | 81.52 | 82.04 | 81.21 | schematic | CI run |
+| stage1_phase_margin | at least 45 deg | 87.48 | 87.36 | 87.78 | schematic | CI run |
+| stage2_phase_margin, 10 pF output | at least 45 deg | 81.53 | 82.04 | 81.21 | schematic | CI run |
 | buffer_phase_margin, 1 MOhm with 10 and 100 pF | at least 45 deg | 71.59 | 70.70 | 69.81 | schematic | CI run |
-| model_agreement, VREF over 0 to 70 C, codes 0, 32, 63 | at most 3 mV | 0.52 | 0.46 | 0.58 | model against the extracted core | `signoff sim signoff/varve.toml model` at each corner (doc/model.rst) |
-| logic_bench, failed checks | 0 | 0 | | | RTL, gate netlist, slow and fast SDF | `signoff sim signoff/varve.toml logic -j 1` (doc/test_path.rst) |
-| logic_reset, unknown outputs | 0 | 0 | | | RTL, gate netlist, slow SDF | as above |
-| logic_slack, 5 % derate | at least 0 ns | 30.543 ns (setup, slow Liberty) | | | routed logic | `signoff sim signoff/varve.toml flow -j 1` (doc/test_path.rst) |
-| logic_routing, violations | 0 | 0 | | | routed logic | as above |
-| core_vref, VREF of the core 10 ms after a 10 us ramp | 0.6 to 0.9 V | 0.7542 | 0.7598 | 0.7483 | extraction alone | CI run, signoff/core.toml |
+| model_agreement, VREF over 0 to 70 C, codes 0, 32, 63 | at most 3 mV | 0.48 | 0.43 | 0.54 | model against the extracted core | CI run |
+| logic_bench, failed checks | 0 | 0 | | | RTL, gate netlist, slow and fast SDF | CI run |
+| logic_reset, unknown outputs | 0 | 0 | | | RTL, gate netlist, slow SDF | CI run |
+| logic_slack, 5 % derate | at least 0 ns | 30.543 ns (setup, slow Liberty) | | | routed logic | CI run |
+| logic_routing, violations | 0 | 0 | | | routed logic | CI run |
+| core_vref, VREF of the core 10 ms after a 10 us ramp | 0.6 to 0.9 V | 0.7545 | 0.7598 | 0.7491 | extraction alone | CI run, signoff/core.toml |
 
-Every row is met in the run named for it. The CI run's report lists the model and logic
-rows as not measured, so their figures come from the `signoff sim` runs that
-the two documents record. The logic rows stand at one corner, because the logic bench
+Every row is met in the run named for it. The logic rows stand at one corner, because the logic bench
 takes the slow and fast delays through SDF and the flow times its own slow and fast
 Liberty corners.
 
 The project's own rows from the design review are printed by the same runs (README). One
 of them is missed: junction_share, the shift of VREF at 70 C when the junction areas of
-both stages and the trim are removed, reads 5.92 mV at slow against 0.5 mV
+both stages and the trim are removed, reads 5.86 mV at slow against 0.5 mV
 (doc/failures.rst). It moves the curve's upturn at 70 C, which the trim rows above
 already include.
 
@@ -129,14 +127,14 @@ extraction alone:
 
 | Corner | Nominal | Mismatch samples (16) | Mean | Sigma |
 |---|---|---|---|---|
-| tt | 754.17 mV | 726.76 to 768.79 mV | 749.91 mV | 10.71 mV |
-| slow | 761.68 mV | 734.25 to 776.35 mV | 757.35 mV | 10.73 mV |
-| fast | 745.40 mV | 717.97 to 759.99 mV | 741.19 mV | 10.70 mV |
+| tt | 754.49 mV | 727.60 to 769.50 mV | 748.95 mV | 10.94 mV |
+| slow | 761.99 mV | 734.89 to 776.91 mV | 756.43 mV | 10.97 mV |
+| fast | 745.73 mV | 718.98 to 760.84 mV | 740.20 mV | 10.92 mV |
 
-So the process corners spread VREF over 16.3 mV (745.4 to 761.7 mV), and mismatch adds
-about 10.7 mV of sigma at every corner. Over all 48 samples the untrimmed VREF lies
-between 718.0 and 776.4 mV. At the best code the same runs read 706.6 to 753.0 mV over
-the samples, with a sigma of 9.9 to 10.0 mV, because the trim moves VREF by about 66 mV
+So the process corners spread VREF over 16.3 mV (745.7 to 762.0 mV), and mismatch adds
+about 10.9 mV of sigma at every corner. Over all 48 samples the untrimmed VREF lies
+between 719.0 and 776.9 mV. At the best code the same runs read 709.8 to 749.8 mV over
+the samples, with a sigma of 8.4 to 8.7 mV, because the trim moves VREF by about 66 mV
 over its range. Note that 16 samples a corner give sigma to about 20 % only.
 
 `make datasheet-plots DATASHEET_RUNS=...` prints these figures from the trim search's
@@ -160,30 +158,28 @@ and the slope crosses zero well inside the range.
 
 ![PSRR against frequency](psrr.png)
 
-PSRR at VREF with a 1.4 V supply, mid code and test mode off, from
-`signoff sim signoff/varve.toml psrr --corner tt -j 1` on commit fd286e4 (extracted core,
-schematic test path). The CI run's psrr deck wrote no waveform, so only tt is plotted.
-This run reads 42.86 dB at 100 Hz and 53.98 dB at 1 MHz, as the CI run did at tt. The
-rejection is least between the two frequencies that the specification names: 35.3 dB
-near 500 Hz and 34.3 dB near 12.6 kHz.
+PSRR at VREF with a 1.4 V supply, mid code and test mode off, from the `psrr` bench's
+waveforms in the CI run (extracted core, schematic test path). The rejection is least
+between the two frequencies that the specification names: at tt 35.3 dB near 560 Hz and
+34.5 dB near 12.6 kHz, and at fast 33.3 dB near 12.6 kHz.
 
 ## Noise
 
 ![Output noise density of VREF](noise.png)
 
 The output noise density of VREF at mid code with test mode off, from `.noise` of the
-whole circuit (`noise` bench), with `signoff sim signoff/varve.toml noise -j 1` on
-commit fd286e4 (extracted core, schematic test path). The bench prints the density at
+whole circuit (`noise` bench), with `signoff sim signoff/varve.toml noise -j 2` on
+commit b3455f1 (extracted core, schematic test path). The bench prints the density at
 100 Hz from a `.noise` run at that frequency alone, and the noise from 0.1 to 10 Hz as
 the total of a `.noise` run over that band:
 
 | Corner | At 100 Hz | 0.1 to 10 Hz |
 |---|---|---|
-| tt | 7.78 uV/rtHz | 76.2 uV rms |
-| slow | 7.79 uV/rtHz | 74.8 uV rms |
-| fast | 8.24 uV/rtHz | 79.8 uV rms |
+| tt | 7.73 uV/rtHz | 73.9 uV rms |
+| slow | 7.73 uV/rtHz | 72.5 uV rms |
+| fast | 8.20 uV/rtHz | 77.7 uV rms |
 
-The density falls by a factor of about 13 from 0.1 Hz to 100 Hz, less than flicker noise
+The density falls by a factor of about 12 from 0.1 Hz to 100 Hz, less than flicker noise
 alone would give, and falls steeply above a few hundred hertz. The bench does not split
 the noise by device. The noise from 0.1 to 10 Hz is about 100 ppm of
 VREF, so a block that needs a quieter reference must filter or average it.
@@ -196,15 +192,13 @@ devices are silent in a transient, so these figures come from `.noise` alone.
 
 ![Entering and leaving test mode](test_mode.png)
 
-The `testmode` bench at tt, from `signoff sim signoff/varve.toml testmode --corner tt -j 1`
-on commit fd286e4 (extracted core, schematic test path). Test mode is entered on probe 1
+The `testmode` bench at tt, from its waveform in the CI run (extracted core, schematic
+test path). Test mode is entered on probe 1
 (VCTAT) 5 ms after power-up and the probe changes every millisecond until the exit at
 12 ms, then probes 0 and 2 are each entered after 5 ms off. The lower plot is VREF less
 the VREF of a second core with no test path, from 4 ms on, since the two cores power up
 apart. The dotted lines mark the events. A change kicks VREF by up to about 1.1 mV, and
-1 ms later the largest move left is 0.252 mV, the figure of test_mode_step at tt in both
-this run and the CI run. The CI run's testmode deck saved no waveform, so the plot comes
-from this run.
+1 ms later the largest move left is 0.251 mV, the figure of test_mode_step at tt.
 
 ## Production trim
 
@@ -216,13 +210,13 @@ code.
 
 | Truth | Run | Draws | Over 150 ppm/C | More than one code from the best | Worst TC |
 |---|---|---|---|---|---|
-| model, fitted to the extracted core | `make trim-yield` on commit 7f83535, 300 draws a corner | 900 | 0 | 250 (tt 78, slow 53, fast 119) | 27.0 ppm/C |
-| transistor curves, extraction alone | `python3 -m varve.trim_yield RUNS --transistors --draws 10` on the CI run's 51 trim runs | 510 | 0 | 37 | 29.2 ppm/C |
+| model, fitted to the extracted core | `make trim-yield` on commit b3455f1, 300 draws a corner | 900 | 0 | 169 (tt 63, slow 28, fast 78) | 29.4 ppm/C |
+| transistor curves, extraction alone | `python3 -m varve.trim_yield RUNS --transistors --draws 10` on the full-grid search of the CI run's 51 trim netlists (`make trim-full-runs`) | 510 | 0 | 20 | 28.0 ppm/C |
 
-So every draw meets the specification, while the code aim is missed by two to four codes
-on the model and by two or three on the transistor curves. With no reading error the
-model still gives 149 misses of 900, because its own error of about 0.5 mV is as large as
-the bow left at the best code.
+So every draw meets the specification, while the code aim is missed by two or three codes
+in 169 draws of the model and 20 reading sets of the transistor curves. With no reading
+error the model still gives 72 misses of 900, because its own error of about 0.5 mV is as
+large as the bow left at the best code.
 
 ## Layout
 
@@ -232,18 +226,17 @@ The core (varve_core: the bias loop, start-up, both PTAT stages, the trim and th
 MIM) is drawn in Magic. It measures 123.2 by 158.1 um, 19526 um2 as signoff/core.toml
 reports it (`varve_core.area_um2` in the CI run's build/signoff/core/report.json), and is
 DRC clean in Magic and in the kit's KLayout deck and LVS clean in netgen. The mux,
-keeper, buffer and control logic are not drawn, so their area is not known. Three
-matched pairs of the core stand side by side between dummies rather than in common
-centroid (doc/layout.rst).
+keeper, buffer and control logic are not drawn, so their area is not known. Every PTAT
+pair is common-centroid. Two other matched pairs, the bias loop's MN1 and MN2 and the
+second stage's followers' sinks K3 and K4, stand side by side between dummies
+(doc/layout.rst).
 
 ## Not run or not met
 
 - junction_share, a project row, is missed (above).
-- The model and logic rows were not measured in the CI run. Their figures come from
-  `signoff sim` runs recorded in doc/model.rst and doc/test_path.rst.
 - The noise bench is not run in CI and has no limit.
-- PSRR against frequency and the test-mode waveform are plotted at tt only.
+- The test-mode waveform is plotted at tt only.
 - Mismatch is not simulated for the supply current, PSRR, line regulation, settling, the
   test path or the noise. Only the trim rows carry 16 samples a corner.
 - The area of the test path and the logic is not given, since they are not drawn.
-- The PTAT pairs of the drawn core are not all common-centroid.
+- MN1 and MN2, and K3 and K4, of the drawn core are not common-centroid.
