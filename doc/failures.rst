@@ -503,7 +503,7 @@ Trim search chained by the anchor code alone
    the seven codes about the code whose end points lie closest are solved at the other
    temperatures from the chain's solution at most 5 C away. The window grows until no
    code outside it can beat its best: a code's box spread is at least the difference of
-   its end points. That is 28 sessions and about 330 points. On the 51 netlists of the CI
+   its end points. That is 28 sessions and about 290 points. On the 51 netlists of the CI
    run of 8732ca3, six at a time, each run took 53 to 64 s and no point fell back to gmin
    stepping but the anchor's; every run chose the same best code, two needed a second
    round of one more code, tc moved by at most 0.22 ppm/C and the slopes by at most
