@@ -26,8 +26,9 @@ capacitor corners it takes the benches whose loops or settling hang on a MIM cap
 The run
 -------
 
-``make crossings`` with ``JOBS=6`` (``scripts/crossings.sh``) on commit 3b9f478,
-2026-12-25, 38 bench runs in 24 minutes on 8 cores; the rows below are copied from
+``make crossings`` with ``JOBS=8`` (``scripts/crossings.sh``) on commit 15d1cec,
+2026-12-25, 38 bench runs in 16 minutes on 8 cores (on 3b9f478, before the first stage's
+D3 and D4 were split, every row was met as well); the rows below are copied from
 its ``build/crossings/summary.txt``. Every bench that instantiates ``varve_core``
 simulated its extraction: the ``cells.spice`` that signoff wrote for the ``whole`` and
 ``trim`` runs at slow holds the extracted devices (flat names such as
@@ -51,12 +52,12 @@ bias_loop_current               0.5-3 nA    1.469      2.258            --      
 bias_vctat_slope (uV/C)         -1400/-1000 -1259.6    -1273.8          --            --
 bias_open_loop_crossings        1           1          1                --            --
 bias_startup_slow_ramp (%)      <= 1        1.3e-7     1.0e-6           --            --
-stage_headroom (mV)             >= 25       25.21      29.02            --            --
-stage2_d3_vds (mV)              >= 143      172.1      147.3            --            --
+stage_headroom (mV)             >= 25       25.21      29.26            --            --
+stage2_d3_vds (mV)              >= 143      172.1      147.5            --            --
 stage1_phase_margin (deg)       >= 45       87.4       87.8             87.7          87.5
 stage2_phase_margin (deg)       >= 45       82.0       81.2             80.7          82.4
-psrr_100hz at 1.4 V (dB)        >= 30       41.09      43.03            41.07         43.04
-psrr_1mhz at 1.4 V (dB)         >= 40       54.68      53.25            52.79         55.15
+psrr_100hz at 1.4 V (dB)        >= 30       41.03      43.07            41.01         43.09
+psrr_1mhz at 1.4 V (dB)         >= 40       55.04      53.63            53.14         55.52
 buffer_input_range (mV)         <= 1        0.145      0.023            --            --
 buffer_loop_gain (dB)           >= 72       105.3      104.9            --            --
 buffer_supply_current (uA)      <= 20       3.11       4.05             --            --
@@ -65,18 +66,18 @@ buffer_phase_margin (deg)       >= 45       70.7       67.1             66.1    
 testpath_off_leakage, worst     <= 10 pA    0.0018     0.034            --            --
 keeper_order (ns)               0           0          0                --            --
 switch_break_before_make (ns)   0           0          0                --            --
-keeper_order_margin (ns)        >= 1        3.83       2.05             --            --
-function_corners, VREF (V)      0.6-0.9     0.7598     0.7483           0.7598        0.7484
-settling (%)                    <= 1        0.142      0.0149           0.145         0.00031
+keeper_order_margin (ns)        >= 1        4.16       2.15             --            --
+function_corners, VREF (V)      0.6-0.9     0.7598     0.7491           0.7598        0.7492
+settling (%)                    <= 1        0.149      0.0165           0.153         0.00038
 startup_off (%)                 <= 1        0.0038     0.0030           0.0038        0.0123
-test_mode_step (mV)             <= 1        0.531      0.183            0.582         0.279
-tc, best code (ppm/C)           <= 60       15.36      12.72            --            --
-trim_span, best code            1-62        10         17               --            --
+test_mode_step (mV)             <= 1        0.613      0.186            0.592         0.279
+tc, best code (ppm/C)           <= 60       13.64      11.20            --            --
+trim_span, best code            1-62        9          15               --            --
 trim_monotonic, reversals       0           0          0                --            --
-trim_upturn (mV)                +-1         0.834      0.576            --            --
-trim_slope_below (uV/C)         >= 50       90.4       125.6            --            --
-trim_slope_above (uV/C)         >= 50       196.7      142.9            --            --
-trim_step_at_code_0 (uV/C)      <= 14       12.70      12.40            --            --
+trim_upturn (mV)                +-1         0.649      0.328            --            --
+trim_slope_below (uV/C)         >= 50       83.7       115.9            --            --
+trim_slope_above (uV/C)         >= 50       203.3      152.5            --            --
+trim_step_at_code_0 (uV/C)      <= 14       12.70      12.41            --            --
 ==============================  ==========  =========  ===============  ============  =============
 
 The buffer's phase margin is the worse of its two loads and of 1.4 V and the corner's
@@ -88,12 +89,12 @@ Where the margin is small
 
 - ``stage_headroom`` at slow, 25.21 mV against 25 mV. This corner is the locked slow
   corner, so CI's ``signoff run`` judges the same case; at fast_low_supply the headroom
-  has 3.8 mV more.
-- ``stage2_d3_vds``, 147.3 mV at fast_low_supply against 143 mV, is the lowest VDS(D3) of
-  the crossings, 4.3 mV above its limit.
-- ``test_mode_step`` is largest with the MIM capacitors low against slow transistors,
-  0.582 mV at slow_cap_low, against 0.531 mV at slow with typical capacitors.
-- ``keeper_order_margin`` is 2.05 ns at fast_low_supply, against 3.83 ns at slow; the
+  has 4.1 mV more.
+- ``stage2_d3_vds``, 147.5 mV at fast_low_supply against 143 mV, is the lowest VDS(D3) of
+  the crossings, 4.5 mV above its limit.
+- ``test_mode_step`` is largest at slow, 0.613 mV, and 0.592 mV with the MIM capacitors
+  low against slow transistors.
+- ``keeper_order_margin`` is 2.15 ns at fast_low_supply, against 4.16 ns at slow; the
   row asks 1 ns at slow only, and both hold it.
 
 Not run here
