@@ -148,12 +148,17 @@ differ by 0.27 um, which leaves M1's centre 0.07 um above M2's.
 The first stage's D3 and D4 are each two 5/1.1 fingers in parallel, the W/L of the
 single 5/0.55 finger they replace, drawn A B B A on shared diffusion (tail between the
 pairs, s2 in the middle). Fingers of 2.5 um had fallen in another bin and left VSD(D4)
-12.5 mV over 4VT at fast. The longer fingers kept the headroom rows at 25.2 mV at slow
-and raised them to 27.1 mV at fast (headroom bench, schematic), and moved the best code at
-tt from 14 to 12 (trim bench, extracted core).
+12.5 mV over 4VT at fast. The longer fingers raise VSD(D4) from 159 to 200 mV at fast and
+from 189 to 215 mV at slow, keep the headroom rows at 25.2 mV at slow (set by the second
+stage's tail) and raise them from 26.9 to 27.1 mV at fast (``signoff sim
+signoff/varve.toml headroom --corner C`` on the schematic of b3455f1, VSD(D4) printed from
+the same deck). They moved the best code at tt from 14 to 12 (trim bench, extracted core,
+CI run of b3455f1).
 
 Two pairs are not common-centroid, because every split that would make them so broke
-one of the project's rows:
+one of the project's rows. The last split of MN1 and MN2 and the last two of K3 and K4
+are ``signoff sim`` runs of the bias and headroom benches on patched copies of the
+schematic of b3455f1, and the others were run before the core was drawn:
 
 - MN1 and MN2 of the bias loop are one 8 um finger each, their centres 9.2 um apart.
   Fingers of 4 um fall in another bin, which moved VCTAT's slope so far that the best

@@ -14,10 +14,10 @@ XD1 m1 vin s1 s1 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=10 ad=20.3 as=24.36 pd=
 XD2 out fb s2 s2 sky130_fd_pr__pfet_01v8 w=140 l=0.35 nf=10 ad=20.3 as=24.36 pd=142.9 ps=171.5
 
 * cross-coupled pairs
-* L sets VSD(D4) = VSG(D4) - VGS(D6), which falls by 40 mV from ss 0 C to ff 70 C, so it sits near 0.14 V at ff 70 C
+* L sets VSD(D4) = VSG(D4) - VGS(D6): 215 mV at ss 0 C and 200 mV at ff 70 C (headroom bench)
 * Each is two 5/1.1 fingers in parallel, the W/L of one 5/0.55 finger, so the layout
-* can cross D3 with D4. Fingers of 2.5 um fall in another bin and left VSD(D4) 12.5 mV
-* over 4VT at fast (headroom bench).
+* can cross D3 with D4. The single 5/0.55 finger left VSD(D4) at 159 mV at ff 70 C, and
+* fingers of 2.5 um fall in another bin and left it 12.5 mV over 4VT at fast.
 XD3A s1 g3 tail tail sky130_fd_pr__pfet_01v8 w=5 l=1.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XD3B s1 g3 tail tail sky130_fd_pr__pfet_01v8 w=5 l=1.1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XD4A s2 g4 tail tail sky130_fd_pr__pfet_01v8 w=5 l=1.1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -320,6 +320,11 @@ def full_search():
     return analyse(sweeps, room)
 
 
+def chain_dump(temp):
+    """The node file that starts sessions at `temp`: the anchor's at 27 C, the chain's elsewhere."""
+    return f"nodes{ROOM}_anchor.txt" if temp == ROOM else f"nodes{temp}_chain.txt"
+
+
 def window_search():
     """Every code at 0, 27 and 70 C, and whole curves only where the best code can be.
 
@@ -331,36 +336,34 @@ def window_search():
     search = Search()
     room = search.room()
     for temp, start in CHAIN:
-        start_file = f"nodes{ROOM}_anchor.txt" if start == ROOM else f"nodes{start}_chain.txt"
-        search.run(f"trim_chain_{temp}c", [(temp, ANCHOR_CODE)], start=start_file,
-                   dumps={0: f"nodes{temp}_chain.txt"})
+        search.run(f"trim_chain_{temp}c", [(temp, ANCHOR_CODE)], start=chain_dump(start),
+                   dumps={0: chain_dump(temp)})
     ends = {}
     for temp in (TEMPS[0], TEMPS[-1]):
         for group, codes in GROUPS.items():
             solved = search.run(f"trim_{temp}c_{group}", [(temp, code) for code in codes],
-                                start=f"nodes{temp}_chain.txt")
+                                start=chain_dump(temp))
             for (_, code), row in solved.items():
                 ends.setdefault(code, {})[temp] = row[0]
     ends = {code: (volts[TEMPS[0]], volts[TEMPS[-1]]) for code, volts in ends.items()}
+
+    rounds = os.path.join(search.folder, "window_rounds.txt")
+    if os.path.exists(rounds):
+        os.remove(rounds)
     by_point = {}
+    curves = {}
     window = first_window(ends)
-    if os.path.exists(os.path.join(search.folder, "window_rounds.txt")):
-        os.remove(os.path.join(search.folder, "window_rounds.txt"))
     for round_number in range(1, CODES):
         for start, temps in WINDOW_FROM.items():
-            start_file = f"nodes{ROOM}_anchor.txt" if start == ROOM else f"nodes{start}_chain.txt"
             points = [(temp, code) for temp in temps for code in window]
             by_point.update(search.run(f"trim_window{round_number}_from{start}c", points,
-                                       start=start_file))
-        done = sorted({code for _, code in by_point})
-        curves = {}
-        for code in done:
-            inner = {temp: by_point[(temp, code)][0] for temp, point_code in by_point if point_code == code}
-            inner.update({TEMPS[0]: ends[code][0], TEMPS[-1]: ends[code][1]})
-            curves[code] = (TEMPS, [inner[temp] for temp in TEMPS])
+                                       start=chain_dump(start)))
+        for code in window:
+            inner = [by_point[(temp, code)][0] for temp in TEMPS[1:-1]]
+            curves[code] = (TEMPS, [ends[code][0]] + inner + [ends[code][1]])
         window = open_codes(curves, ends)
-        with open(os.path.join(search.folder, "window_rounds.txt"), "a") as log:
-            log.write(f"round {round_number}: codes {done[0]} to {done[-1]}, {len(window)} more open\n")
+        with open(rounds, "a") as log:
+            log.write(f"round {round_number}: codes {min(curves)} to {max(curves)}, {len(window)} more open\n")
         if not window:
             return figures(curves, ends, room)
     raise SimulationError("the window did not close")
