@@ -15,7 +15,7 @@ vblock vdd vddb 0
 
 * closed loop under test
 xbias vddb vss vctat vctat pg pc ng nc varve_bias
-xstartup vddb vss vctat pg varve_startup
+xstartup vddb vss vctat ng nc varve_startup
 
 * Bias line loads as the core presents them, W=1 L=8 each. Drains and
 * cascode sources sit where the stages hold them, and follow the supply.

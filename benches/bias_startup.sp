@@ -11,7 +11,7 @@ vsup vdd vss pwl(0 0 10u {vdd})
 vgnd vss 0 0
 
 xbias vdd vss vctat vctat pg pc ng nc varve_bias
-xstartup vdd vss vctat pg varve_startup
+xstartup vdd vss vctat ng nc varve_startup
 
 * Bias line loads as the core presents them, W=1 L=8 each. Drains and
 * cascode sources sit where the stages hold them, and follow the supply.
@@ -82,31 +82,30 @@ clmux lmux vss 200f
 
 .control
 set num_threads=1
-save v(vdd) v(vctat) @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id] @m.xstartup.xminject.msky130_fd_pr__pfet_01v8[id]
-+ @m.xstartup.xmleak.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(vctat) v(xstartup.hold) @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
++ @m.xstartup.xminject.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * 10 us ramp
 tran 2u 5m uic
 let iloop = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
-let iinject = @m.xstartup.xminject.msky130_fd_pr__pfet_01v8[id]
+let iinject = @m.xstartup.xminject.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran fast_loop find iloop at=4.95m
 meas tran fast_inject find iinject at=4.95m
 meas tran fast_vctat find v(vctat) at=4.95m
-let isense = @m.xstartup.xmleak.msky130_fd_pr__nfet_01v8[id]
-meas tran fast_sense find isense at=4.95m
+meas tran fast_hold find v(xstartup.hold) at=4.95m
 let error = abs(iloop / fast_loop - 1)
 meas tran fast_settle when error=0.01 cross=last
 set loop_fast = "$&fast_loop"
 set share_fast = "$&fast_inject"
 set settle_fast = "$&fast_settle"
 set vctat_fast = "$&fast_vctat"
-set sense_fast = "$&fast_sense"
+set hold_fast = "$&fast_hold"
 
 * 1 ms ramp
 alter @vsup[pwl] = [ 0 0 1m $&vddc ]
 tran 2u 6m uic
 let iloop = @m.xbias.xmn2.msky130_fd_pr__nfet_01v8[id]
-let iinject = @m.xstartup.xminject.msky130_fd_pr__pfet_01v8[id]
+let iinject = @m.xstartup.xminject.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran slow_loop find iloop at=5.95m
 meas tran slow_inject find iinject at=5.95m
 let error = abs(iloop / slow_loop - 1)
@@ -114,7 +113,7 @@ meas tran slow_settle when error=0.01 cross=last
 
 let loop_current_na = $loop_fast * 1e9
 let vctat_v = $vctat_fast
-let sense_current_pa = $sense_fast * 1e12
+let hold_mv = $hold_fast * 1e3
 let startup_share_pct = 100 * abs($share_fast) / $loop_fast
 let startup_share_slow_ramp_pct = 100 * abs(slow_inject) / slow_loop
 let loop_settle_us = $settle_fast * 1e6
@@ -122,7 +121,7 @@ let loop_settle_slow_ramp_us = slow_settle * 1e6
 let slow_ramp_mismatch_pct = 100 * abs(slow_loop / $loop_fast - 1)
 echo "loop_current_na = $&loop_current_na"
 echo "vctat_v = $&vctat_v"
-echo "sense_current_pa = $&sense_current_pa"
+echo "hold_mv = $&hold_mv"
 echo "startup_share_pct = $&startup_share_pct"
 echo "startup_share_slow_ramp_pct = $&startup_share_slow_ramp_pct"
 echo "loop_settle_us = $&loop_settle_us"

@@ -9,7 +9,7 @@ Btk tk 0 v=temper+273.15
 
 * bias loop and start-up, loop closed as in varve_core
 Xbias vdd 0 vctat vctat pg pc ng nc varve_bias
-Xstart vdd 0 vctat pg varve_startup
+Xstart vdd 0 vctat ng nc varve_startup
 
 * trim code, logic levels through the control block's output resistance
 Vb0 b0 0 0

@@ -26,7 +26,7 @@ Rt5 t5 vdd 1k
 
 * copy 1: stage 1 loop broken between out and fb
 Xbias1 vdd 0 vctat1 vctat1 pg1 pc1 ng1 nc1 varve_bias
-Xstart1 vdd 0 vctat1 pg1 varve_startup
+Xstart1 vdd 0 vctat1 ng1 nc1 varve_startup
 XA1 vdd 0 vctat1 vptat1a fb1 pg1 ng1 nc1 varve_pstage
 XA2 vdd 0 vptat1a vrefa vrefa pg1 pc1 ng1 t0 t1 t2 t3 t4 t5 varve_nstage
 XCa vrefa 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71
@@ -38,7 +38,7 @@ Vinj1 inj1 0 dc 0 ac 1
 
 * copy 2: stage 2 loop broken between out and fb
 Xbias2 vdd 0 vctat2 vctat2 pg2 pc2 ng2 nc2 varve_bias
-Xstart2 vdd 0 vctat2 pg2 varve_startup
+Xstart2 vdd 0 vctat2 ng2 nc2 varve_startup
 XB1 vdd 0 vctat2 vptat1b vptat1b pg2 ng2 nc2 varve_pstage
 XB2 vdd 0 vptat1b vrefb fb2 pg2 pc2 ng2 t0 t1 t2 t3 t4 t5 varve_nstage
 XCb vrefb 0 sky130_fd_pr__cap_mim_m3_1 w=71 l=71

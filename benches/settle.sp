@@ -35,10 +35,11 @@ rtester test_out 0 1meg
 * driven with the core's own node voltages. The copies load nothing in the core. The
 * extraction names the injector's gate xstartup_hold, and signoff does not map the
 * schematic's xstartup.hold onto it, so this bench runs only on the extraction.
+brep_vdd rep_vdd 0 v=v(vdd)
 brep_hold rep_hold 0 v=v(xtop.xcore.xstartup_hold)
 brep_vctat rep_vctat 0 v=v(xtop.vctat)
 vrep_inject rep_inject rep_vctat 0
-xrep_inject rep_inject rep_hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep_inject rep_vdd rep_hold rep_inject 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 vrep_loop rep_loop rep_vctat 0
 xrep_loop rep_loop rep_vctat 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

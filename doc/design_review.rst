@@ -243,6 +243,12 @@ covered yet it is listed in ``signoff/pending``.
        are in the routed database, and the ``order`` bench, which includes the routed
        netlist with its wire capacitance (``keeper_order`` and
        ``switch_break_before_make`` rows)
+   * - 22
+     - Supply off 1 ms, slow, 0 C: VREF 39.6 % low 5 ms after the ramp. Hold
+       keeps 0.4 V, and the pg sense reads the starved loop as running.
+     - blocker
+     - Hold lifted by each ramp, sensed on ng and nc
+     - ``settle`` restarts
 
 The review of the clamp line and the keeper also worked these cases through and found
 that they hold: the islands sit on the clamp line, at least 0.2 V above d1 and s1, at

@@ -149,6 +149,35 @@ Bias loop that never started with nc fed from pg
    *Cause:* fed from pg, the nc line waited for MN1, whose cascode waited for nc.
    *Fix:* nc's source copies the pc diode and not pg.
 
+Start-up that failed after a power-down
+   *Seen:* with the supply settled, taken to 0 V for 1 ms and ramped back in 10 us, VREF
+   was 39.6 % low 5 ms after the ramp at slow and 0 C, 44.0 % after 100 ms off, and
+   0.53 % after 1 ms off at 70 C, while the start from discharged nodes read 0.141 %
+   (``settle`` bench of commit f55abea, extracted core, ``signoff sim ... --corner
+   slow``). No bench had powered the circuit down and up again.
+   *Cause:* the injector was a long pMOS with its gate on a node, hold, that only leakage
+   pulled down and a gate capacitor held. Through the power-down hold stayed near 0.4 V,
+   clamped by the sense device's drain junction to its well, and the ramp coupled it up
+   to 0.6 V, so the injector gave little current. The pc line was coupled up near vdd,
+   and its diode chain was fed only by MNP from a falling VCTAT, so every pMOS cascode
+   stayed off. MN1 meanwhile pulled pg down, and the sense device, a unit on pg, read
+   that as a running loop and pulled hold up to 1.2 V, which held the injector off.
+   *Fix:* hold now sits on a pMOS in accumulation whose well is hold, about 0.2 pF to
+   vdd, so every supply ramp lifts it to within about 0.1 V of vdd, and a power-down
+   pulls it below vss, where the well junction stops it. The sense is a unit on ng under
+   a cascode on nc, whose lines carry current only once the loop runs through the pc
+   cascodes, and the injector is an nfet_01v8_lvt follower from vdd into VCTAT. After
+   1 ms and 100 ms off the same bench reads 0.015 % and 0.0011 % at slow and 0 C, and
+   the start from discharged nodes 0.011 % (schematic trials of the same restarts at ss,
+   tt and ff with 1.4 and 1.95 V at 0 and 70 C all settled).
+   *Then:* the first trial had a pfet_01v8 leak on hold and no sense cascode. Its
+   operating point at ss, 1.95 V, 0 C came out dead (VREF 0.23 mV), because in DC only
+   leakage sets hold, and that pMOS leaks about 1e-20 A at ss and 0 C. An nfet_01v8_lvt
+   at VGS = 0 from vdd now leaks hold up (about 12 fA at 0.3 V at ss and 0 C, 29 pA into
+   the sense at ff and 70 C), and the operating point there is the running one (VREF
+   0.7600 V). With the supply ramped over 1 s, varve_bias with the start-up reaches its
+   loop current at ss, tt and ff; at ss and 0 C it stays at 9 fA without the start-up.
+
 MP2 short of room after MR
    *Seen:* MP2 of the bias loop out of saturation once MR's drop was taken from it.
    *Cause:* the MP2 cascode's VSG.

@@ -18,7 +18,8 @@ Floorplan
 Devices stand in rows, each row one kind of device with a tap strip under it. pMOS rows
 of the vdd well share one n-well. A pMOS whose body is its own source (MP2, the first
 stage's input pair, D3 and D4, the second stage's D5 and D6) gets a well island with its
-own tap, kept 1.27 um from every other well. From the bottom up:
+own tap, kept 1.27 um from every other well, and so does the start-up's hold capacitor,
+a pMOS in accumulation whose well is the hold node. From the bottom up:
 
 ========  ======================================================================
 Rows      Contents
@@ -26,18 +27,19 @@ Rows      Contents
 1 to 5    trim array: the second stage's D1 units, the 63 trim units and D2; each
           row starts with a well of island pull-ups and ends in segment switches
 6         second stage D3/D4, tail, D1 cascode; MNG
-7         the bias loop's 8/8 devices; first stage D5/D6; start-up pull-down and
-          hold capacitor
+7         the bias loop's 8/8 devices; first stage D5/D6; start-up sense pair,
+          injector and leak
 8 to 10   follower square (F3, F4, K3, K4); first stage M3/M4 cross over rows 8
           and 9, cascodes C1 to C4, MNC1, MNCD; nc stack
 11        nc stack
 12 to 14  first stage mirror as a cross, with pieces of the nc stack
 15        well islands with 16 um fingers: second stage D5/D6, first stage input
-          pair and D3/D4; MPC2 and the second stage's C2, mirror and cascodes
-16        MP2 around MP1; MPG, MPCG, start-up sense, first stage tail, the
-          second stage's clamp branch
-17 to 24  MR, its gate drive, the pc and nc sources and the injector; second
-          stage M3/M4 cross over rows 22 and 24
+          pair and D3/D4; the start-up's hold capacitor; MPC2 and the second
+          stage's C2, mirror and cascodes
+16        MP2 around MP1; MPG, MPCG, first stage tail, the second stage's clamp
+          branch
+17 to 24  MR, its gate drive, the pc and nc sources; second stage M3/M4 cross
+          over rows 22 and 24
 ========  ======================================================================
 
 The 10 pF MIM sits over the rows at the left, 71 um square. Under it only metal 1, metal

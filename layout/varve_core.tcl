@@ -83,8 +83,9 @@ set nmos_rows {
         {xd56_1 n 5 1 16 {p_s1 p_s1 p_s1 p_s1 p_s1 p_s1 p_s1 p_s2 p_s2 p_s1 p_s1 p_s1 p_s1 p_s1 p_s1 p_s1}
             {p_g3 vdd p_g3 vdd p_g3 vdd p_g3 vdd p_g4 vdd p_g3 vdd p_g3 vdd p_g3 vdd p_g3}}
         {dummy n 5 1 1}
-        {xmleak n 2 1 1 vss {u_hold vss}}
-        {xmhold n 5 5 1 u_hold {vss vss}}
+        {xmsense n 1 8 2 {nc ng} {u_hold u_sense vss}}
+        {xminject nl 1 4 1 u_hold {vdd vctat}}
+        {xmleak nl 2 0.5 1 u_hold {vdd u_hold}}
     }}}}
     {n {{vss {
         {xf3a n 1 8 1 n_p5 {vdd n_g3}}
@@ -172,6 +173,9 @@ set pmos_rows {
             {xd34_1 p 5 1.1 4 {p_g3 p_g4 p_g4 p_g3} {p_s1 p_tail p_s2 p_tail p_s1}}
             {dummy p 5 1.1 1}
         }}
+        {u_hold {
+            {xmhold p 16 1.5 1 vdd {u_hold u_hold}}
+        }}
         {vdd {
             {xmpc2 p 16 8 1 pc {b_d2 vctat}}
             {xc2_2 p 12 4 1 pc {n_m2x vref}}
@@ -206,7 +210,6 @@ set pmos_rows {
         {vdd {
             {xmpg p 1 8 1 pg {vdd b_ngs}}
             {xmpcg p 1 8 1 pc {b_ngs ng}}
-            {xmsense p 1 8 1 pg {vdd u_hold}}
             {xt_1 p 1 8 1 pg {vdd p_tail}}
             {xmk p 1 8 1 pg {vdd n_mkx}}
             {xck p 2 4 1 pc {n_clamp n_mkx}}
@@ -218,7 +221,6 @@ set pmos_rows {
     }}}}
     {p {{vdd {
         {xmr_b p 0.42 20 5 b_mrg {b_mr6 b_mr7 b_mr8 b_mr9 b_mr10 b_s2}}
-        {xminject p 0.42 20 1 u_hold {vctat vdd}}
     }}}}
     {p {{vdd {
         {xmpd_a p 0.42 20 6 b_mrg {vdd b_mpd1 b_mpd2 b_mpd3 b_mpd4 b_mpd5 b_mpd6}}

@@ -9,6 +9,8 @@ jobs=${JOBS:-4}
 range_benches="bias bias_startup headroom loops psrr follower bufferloop leakage order whole settle testmode trim"
 # MIM against the transistors: benches whose loops or settling hang on a MIM
 mim_benches="loops psrr bufferloop whole settle testmode"
+# the start-up at the other crossings of supply, process and temperature
+startup_benches="settle bias_startup"
 
 runs=()
 for corner in slow fast_low_supply; do
@@ -16,6 +18,9 @@ for corner in slow fast_low_supply; do
 done
 for corner in slow_cap_low fast_cap_high; do
   for bench in $mim_benches; do runs+=("$bench@$corner"); done
+done
+for corner in typical_low_supply typical_high_supply slow_high_supply; do
+  for bench in $startup_benches; do runs+=("$bench@$corner"); done
 done
 
 rm -rf "$out"

@@ -2,7 +2,7 @@
 .subckt varve_core vdd vss vref vctat vptat1 pg gate0 gate1 gate2 gate3 gate4 gate5
 
 xbias vdd vss vctat vctat pg pc ng nc varve_bias
-xstartup vdd vss vctat pg varve_startup
+xstartup vdd vss vctat ng nc varve_startup
 xstage1 vdd vss vctat vptat1 vptat1 pg ng nc varve_pstage
 xstage2 vdd vss vptat1 vref vref pg pc ng gate0 gate1 gate2 gate3 gate4 gate5 varve_nstage
 
