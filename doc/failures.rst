@@ -161,15 +161,16 @@ Start-up that failed after a power-down
    to 0.6 V, so the injector gave little current. The pc line was coupled up near vdd,
    and its diode chain was fed only by MNP from a falling VCTAT, so every pMOS cascode
    stayed off. MN1 meanwhile pulled pg down, and the sense device, a unit on pg, read
-   that as a running loop and pulled hold up to 1.2 V, which held the injector off.
+   that as a running loop and pulled hold above 1 V, which held the injector off.
    *Fix:* hold now sits on a pMOS in accumulation whose well is hold, about 0.2 pF to
    vdd, so every supply ramp lifts it to within about 0.1 V of vdd, and a power-down
    pulls it below vss, where the well junction stops it. The sense is a unit on ng under
-   a cascode on nc, whose lines carry current only once the loop runs through the pc
-   cascodes, and the injector is an nfet_01v8_lvt follower from vdd into VCTAT. After
+   a cascode on nc, two lines that are fed through the pc cascodes, and the injector is
+   an nfet_01v8_lvt follower from vdd into VCTAT. After
    1 ms and 100 ms off the same bench reads 0.015 % and 0.0011 % at slow and 0 C, and
-   the start from discharged nodes 0.011 % (schematic trials of the same restarts at ss,
-   tt and ff with 1.4 and 1.95 V at 0 and 70 C all settled).
+   the start from discharged nodes 0.011 % (CI run of 91b99ce). ``make crossings`` on
+   f7eca73 ran the restarts at tt and ss with 1.95 V and at tt and ff with 1.4 V, at 0
+   and 70 C, and every one settled within 0.008 % (doc/crossings.rst).
    *Then:* the first trial had a pfet_01v8 leak on hold and no sense cascode. Its
    operating point at ss, 1.95 V, 0 C came out dead (VREF 0.23 mV), because in DC only
    leakage sets hold, and that pMOS leaks about 1e-20 A at ss and 0 C. An nfet_01v8_lvt

@@ -181,34 +181,34 @@ schematic of b3455f1, and the others were run before the core was drawn:
 Results
 -------
 
-From ``signoff run signoff/core.toml`` in the CI run of commit b3455f1:
+From ``signoff run signoff/core.toml`` in the CI run of commit 91b99ce:
 
 =====================  =============================================
 Check                  Result
 =====================  =============================================
 DRC                    no violation, Magic's full rules and KLayout
-LVS                    252 devices and 12 ports match
-Area                   19526 um2, 123.2 x 158.1 um
-Wiring capacitance     4316 fF, extracted as capacitance only
+LVS                    253 devices and 12 ports match
+Area                   19532 um2, 123.0 x 158.4 um
+Wiring capacitance     4295 fF, extracted as capacitance only
 Planted fault          caught by LVS
 =====================  =============================================
 
 The core's own row simulates the extracted core alone at mid code (code 32, trim gates
 through 1 kOhm) for 10 ms after a 10 us supply ramp, with gmin = 1e-15. The schematic
 figures are from ``signoff sim signoff/core.toml core --schematic -j 3`` on commit
-b3455f1, the extracted ones from the same command without ``--schematic``.
+91b99ce, the extracted ones from the same command without ``--schematic``.
 
 =======  ==============  ==============  ===============  ===============  ========
 Corner   VREF extracted  VREF schematic  VCTAT extracted  VCTAT schematic  Supply
 =======  ==============  ==============  ===============  ===============  ========
-tt       0.75449 V       0.75449 V       0.33551 V        0.33551 V        32.3 nA
+tt       0.75448 V       0.75448 V       0.33551 V        0.33551 V        32.3 nA
 slow     0.75985 V       0.75983 V       0.37691 V        0.37691 V        23.7 nA
-fast     0.74915 V       0.74925 V       0.27020 V        0.27022 V        39.1 nA
+fast     0.74909 V       0.74920 V       0.27015 V        0.27017 V        39.0 nA
 =======  ==============  ==============  ===============  ===============  ========
 
 The supply current is the extraction's. The row holds VREF between 0.6 and 0.9 V at
-every corner. Of the 4316 fF of wiring, 446 fF sit between vref and vss, and vref sees
-2.8 fF from vdd.
+every corner. Of the 4295 fF of wiring, 445 fF sit between vref and vss, and vref sees
+2.7 fF from vdd.
 
 The project's rows that the finger counts moved were run again, before the first
 stage's D3 and D4 were split, on the schematic with

@@ -105,18 +105,18 @@ A run takes about 20 s, most of it the five sessions of the core.
 Results
 -------
 
-From the ``model`` bench in the clean-clone CI run of commit b3455f1, extracted core.
+From the ``model`` bench in the clean-clone CI run of commit 91b99ce, extracted core.
 
 ====================== ====== ====== ======
 Figure                 tt     slow   fast
 ====================== ====== ====== ======
-vref_error_mv          0.48   0.43   0.54
+vref_error_mv          0.49   0.42   0.54
 vref_error_held_out_mv 0.47   0.39   0.52
 zero_slope_code        12.1   8.8    14.7
 vref_mid_27c_v         0.7546 0.7621 0.7459
 trim_range_27c_mv      65.6   65.6   65.7
-psrr_100hz_db          46.4   43.2   46.9
-core_psrr_100hz_db     46.6   43.4   47.1
+psrr_100hz_db          47.1   43.8   47.6
+core_psrr_100hz_db     47.3   44.0   47.8
 ====================== ====== ====== ======
 
 The zero-slope codes agree with the best codes of the ``trim`` bench (12, 9 and 15).
@@ -125,19 +125,19 @@ The fitted parameters:
 ============== ========== ========== ==========
 Parameter      tt         slow       fast
 ============== ========== ========== ==========
-vctat0         0.33549    0.34377    0.32593
-kctat          -1.2548e-3 -1.2487e-3 -1.2578e-3
-ctat_curvature -6.03      -5.10      -6.65
+vctat0         0.33549    0.34378    0.32592
+kctat          -1.2550e-3 -1.2488e-3 -1.2581e-3
+ctat_curvature -6.11      -5.19      -6.73
 n1             1.3022     1.3166     1.2919
 dvth1          0.0175     0.0150     0.0194
 n2             1.1615     1.1608     1.1624
-n2_cross       1.7458     1.7729     1.7234
+n2_cross       1.7457     1.7729     1.7232
 dvth2          0.00644    0.00515    0.00756
-leak           2.43e-7    3.35e-7    1.82e-7
-leak_ea        1.165      1.133      1.194
-line_gain      2.27e-4    1.06e-3    2.43e-4
-pole_hz        201        133        229
-coupling       0.0108     0.0114     0.0113
+leak           2.42e-7    3.34e-7    1.83e-7
+leak_ea        1.165      1.134      1.194
+line_gain      1.97e-4    1.06e-3    4.02e-5
+pole_hz        195        128        226
+coupling       0.0097     0.0104     0.0103
 vdd0           1.8        1.4        1.95
 ============== ========== ========== ==========
 
@@ -155,5 +155,5 @@ Both terms of VGG2 that carry the mirror lose ln 2, and the fitted n2_cross fall
 model still agreed with the patched transistors within 0.43 to 0.57 mV. signoff's own run
 of the fault (``signoff run signoff/varve.toml --only faults``, stopped before its clean
 run of every row) failed the row at all three corners, with figures of 66.7 to 93.5. In
-the CI run of b3455f1, after the first stage's D3 and D4 were split, the fault read 62.1
-to 85.1.
+the CI run of 91b99ce, after the first stage's D3 and D4 were split and the start-up was
+redrawn, the fault read 62.2 to 85.4.

@@ -55,12 +55,12 @@ settled level:
 Corner  Step (mV)  Error at 5 ms     Error at 10 ms
 ======  =========  ================  =================
 tt      65.6       26 uV             1.1 uV
-slow    59.8       182 uV            0.7 uV
-fast    78.6       11 uV             0.3 uV
+slow    59.8       183 uV            1.0 uV
+fast    78.6       11 uV             0.8 uV
 ======  =========  ================  =================
 
-These are ``signoff sim signoff/varve.toml trimstep --corner C -j 1`` on commit 61f2345
-with the extracted core. The project row ``trim_code_settle`` holds the 10 ms error to
+These are from the ``trimstep`` bench in the clean-clone CI run of commit 91b99ce, with
+the extracted core. The project row ``trim_code_settle`` holds the 10 ms error to
 50 uV, a tenth of the tester's reading error. The down step from code 63 is the slower
 one at every corner.
 
@@ -79,13 +79,14 @@ vctat      V       the test pin with probe_sel 1
 vptat1     V       optional, the test pin with probe_sel 2
 =========  ======  ===========================================================
 
-For example, codes 0 and 24 of the trim search's tt curve (extracted core) read::
+For example, codes 0 and 24 of the full-grid tt curve of the CI run of 91b99ce
+(``make trim-full-runs``, extracted core) read::
 
     temp_c,code,vref,vctat
-    0.0,0,0.708629,0.368700
-    0.0,24,0.746719,0.368700
-    70.0,24,0.749917,0.280050
-    70.0,0,0.700741,0.280050
+    0.0,0,0.708588,0.368698
+    0.0,24,0.746678,0.368698
+    70.0,24,0.750619,0.280018
+    70.0,0,0.701444,0.280018
 
 ``python3 -m production.trim READINGS.csv`` prints the chosen code, and ``--verbose``
 adds the fitted slopes. The exit status is 0 for a code, 1 for readings that are refused
@@ -140,24 +141,24 @@ The best code is the one with the lowest box coefficient over 0 to 70 C in 5 C s
 and a draw is a miss when the chosen code's box coefficient is over the specification's
 150 ppm/C, or when the chosen code is more than one code from the best.
 
-The figures below are from ``make trim-yield`` on commit b3455f1, with ``TRIM_RUNS``
+The figures below are from ``make trim-yield`` on commit 91b99ce, with ``TRIM_RUNS``
 made by ``make trim-full-runs`` from the trim bench's 51 netlists of the CI run of that
 commit (extracted core, 16 samples a corner) and ``MODEL_RUNS`` set to the same CI run's
-``model`` bench. Its zero-slope code was 12.1, 8.8 and 14.6 at tt, slow and fast. The
+``model`` bench. Its zero-slope code was 12.1, 8.8 and 14.7 at tt, slow and fast. The
 seed is 1.
 
 ======  =====  ======  ==================  ==================  ========  ==============
 Corner  Draws  Misses  Box TC over 150     Code more than one  Worst TC  Worst distance
                        ppm/C               from the best       (ppm/C)   (codes)
 ======  =====  ======  ==================  ==================  ========  ==============
-tt      300    63      0                   63                  25.4      3
-slow    300    28      0                   28                  27.9      3
-fast    300    78      0                   78                  29.4      3
+tt      300    68      0                   68                  25.9      3
+slow    300    36      0                   36                  25.8      2
+fast    300    81      0                   81                  32.1      3
 ======  =====  ======  ==================  ==================  ========  ==============
 
-No draw comes near the specification's 150 ppm/C, and none is refused, but 169 of 900
+No draw comes near the specification's 150 ppm/C, and none is refused, but 185 of 900
 draws miss the code by two or three. Part of that is the model and not the procedure.
-With the reading error set to zero, 72 draws still miss (22 at tt, 0 at slow, 50 at
+With the reading error set to zero, 98 draws still miss (34 at tt, 0 at slow, 64 at
 fast). The model's VREF error of about 0.5 mV is as large as the bow that is left at the
 best code, so the model cannot place the best code to better than a code or two.
 
@@ -167,33 +168,35 @@ ten sets of readings for each run), and with other code sets and errors for comp
 Misses are draws with a code more than one from the best, since no run had a box
 coefficient over 150 ppm/C. An error of none drops both the voltage and the temperature
 error, takes one set of readings a run, and 0.1 mV keeps the 0.5 C. Every line is a run
-of ``python3 -m varve.trim_yield`` on commit b3455f1 with the options named.
+of ``python3 -m varve.trim_yield`` on commit 91b99ce with the options named.
 
 ==================================  ===========  =========  =======  ========  ==============
 Truth                               Codes        Error      Misses   Worst TC  Worst distance
 ==================================  ===========  =========  =======  ========  ==============
-model                               standard     0.5 mV     169/900  29.4      3
-model                               standard     none       72/900   25.8      3
-model                               standard     0.1 mV     76/900   25.8      2
-model                               0, 24, 63    0.5 mV     350/900  45.7      6
-model                               0, 63        0.5 mV     750/900  51.4      7
-transistor curves                   standard     0.5 mV     20/510   28.0      3
-transistor curves                   standard     none       0/51     21.5      1
-transistor curves                   0, 24, 63    0.5 mV     200/510  45.6      6
-transistor curves                   0, 63        0.5 mV     411/510  58.1      7
-transistor curves                   0, 63        none       50/51    40.1      4
+model                               standard     0.5 mV     185/900  32.1      3
+model                               standard     none       98/900   28.5      2
+model                               standard     0.1 mV     99/900   28.5      2
+model                               0, 24, 63    0.5 mV     371/900  45.8      6
+model                               0, 63        0.5 mV     726/900  54.9      8
+transistor curves                   standard     0.5 mV     31/510   27.6      3
+transistor curves                   standard     none       0/51     22.7      1
+transistor curves                   0, 24, 63    0.5 mV     216/510  51.9      6
+transistor curves                   0, 63        0.5 mV     408/510  53.6      6
+transistor curves                   0, 63        none       48/51    40.8      4
 ==================================  ===========  =========  =======  ========  ==============
 
-Three things follow. The log law alone, from codes 0 and 63, misses 50 of the 51
+Three things follow. The log law alone, from codes 0 and 63, misses 48 of the 51
 transistor runs even without reading error, which is why the leakage term is fitted.
 With 0.5 mV of reading error the slope at one code is known only to about 10 uV/C, while
 neighbouring codes near the best differ by about 5 uV/C, so the twelve codes of the
 standard sequence are needed to average it down. Three codes miss about 40 % of the time.
-The remaining misses on the transistor curves, 20 of 510, are two or three codes off and
-cost at most 28 ppm/C. The code criterion is unmet on the model in 169 of 900 draws and
-on the transistor curves in 20 of 510, and the box coefficient is met in every draw of
+The remaining misses on the transistor curves, 31 of 510, are two or three codes off and
+cost at most 28 ppm/C. The code criterion is unmet on the model in 185 of 900 draws and
+on the transistor curves in 31 of 510, and the box coefficient is met in every draw of
 both.
 
-The same study on commit 7f83535, with the trim bench's runs of the CI run of e5bad43,
-before the first stage's D3 and D4 were split, gave 250 of 900 misses on the model and
-37 of 510 on the transistor curves.
+The same study on commit b3455f1, before the start-up was redrawn (its mismatch samples
+draw other values, because the extraction lists other devices), gave 169 of 900 misses
+on the model and 20 of 510 on the transistor curves, and on commit 7f83535, with the
+trim bench's runs of the CI run of e5bad43, before the first stage's D3 and D4 were
+split, 250 of 900 and 37 of 510.

@@ -88,7 +88,7 @@ The picture is made from the built GDS by scripts/layout_png.py (`make layout-pn
 
 ## Results
 
-Figures are from the `.ci/run` on a clean clone of commit b3455f1 on 2026-12-25 (its
+Figures are from the `.ci/run` on a clean clone of commit 91b99ce on 2026-12-26 (its
 build/signoff/varve/spec/values.csv and build/signoff/core/spec/values.csv). Each is the
 worst over
 the tt (1.8 V, 27 C), slow (ss, 1.4 V, 0 C) and fast (ff, 1.95 V, 70 C) corners, and the
@@ -105,28 +105,28 @@ of signoff/core.toml run on the extraction alone.
 | Row | Limit | Worst figure | Where | Netlist | Met |
 |---|---|---|---|---|---|
 | VREF of the whole circuit, mid code | 0.675 to 0.825 V at tt | 0.7545 V | tt | extracted core | yes |
-| VREF of the whole circuit, mid code | 0.6 to 0.9 V | 0.7598 V (least 0.7492 V) | slow | extracted core | yes |
+| VREF of the whole circuit, mid code | 0.6 to 0.9 V | 0.7598 V (least 0.7491 V) | slow | extracted core | yes |
 | VREF of varve_core alone, mid code | 0.6 to 0.9 V | 0.7598 V (least 0.7491 V) | slow | extraction alone | yes |
 | Supply current of varve_core alone | 100 nA | 39.05 nA (tt 32.33) | fast | extraction alone | yes |
 | Supply current, test mode off | 100 nA at tt | 36.31 nA | tt | extracted core | yes |
-| TC at best code, box method, 0 to 70 C | 150 ppm/C | 13.64 ppm/C (least 10.67) | slow | extracted core | yes |
-| TC at best code, mismatch | 150 ppm/C | 21.51 ppm/C (least 9.47) | slow sample 2 | extracted core | yes |
-| TC after trim, stretch | 60 ppm/C at tt | 12.20 ppm/C | tt | extracted core | yes |
+| TC at best code, box method, 0 to 70 C | 150 ppm/C | 13.13 ppm/C (least 10.36) | slow | extracted core | yes |
+| TC at best code, mismatch | 150 ppm/C | 22.70 ppm/C (least 8.09) | slow sample 8 | extracted core | yes |
+| TC after trim, stretch | 60 ppm/C at tt | 12.36 ppm/C | tt | extracted core | yes |
 | Reversals of VREF over the codes, with mismatch | 0 | 0 | every run | extracted core | yes |
 | Best code inside 1 to 62 | 1 to 62 | 9 to 15 | slow, fast | extracted core | yes |
-| Best code inside 1 to 62, mismatch | 1 to 62 | 7 to 22 | slow sample 11 | extracted core | yes |
-| PSRR at 100 Hz, 1.4 V | 30 dB | 41.03 dB | slow | extracted core | yes |
-| PSRR at 100 Hz, 1.4 V, varve_core alone | 30 dB | 41.69 dB | slow | extraction alone | yes |
-| PSRR at 1 MHz, 1.4 V, stretch | 40 dB | 53.63 dB | fast | extracted core | yes |
-| Line regulation, 1.4 to 1.95 V | 4 %/V | 0.050 %/V | slow | extracted core | yes |
-| Line regulation, varve_core alone | 4 %/V | 0.045 %/V | slow | extraction alone | yes |
-| Settling 5 ms after a 10 us supply ramp, 0 and 70 C | 1 % | 0.149 % | slow, 0 C | extracted core | yes |
-| Start-up injection after settling | 1 % of the loop current | 0.0123 % | fast, 70 C | extracted core | yes |
+| Best code inside 1 to 62, mismatch | 1 to 62 | 6 to 24 | slow sample 6, fast sample 9 | extracted core | yes |
+| PSRR at 100 Hz, 1.4 V | 30 dB | 41.47 dB | slow | extracted core | yes |
+| PSRR at 100 Hz, 1.4 V, varve_core alone | 30 dB | 42.17 dB | slow | extraction alone | yes |
+| PSRR at 1 MHz, 1.4 V, stretch | 40 dB | 53.74 dB | fast | extracted core | yes |
+| Line regulation, 1.4 to 1.95 V | 4 %/V | 0.049 %/V | slow | extracted core | yes |
+| Line regulation, varve_core alone | 4 %/V | 0.044 %/V | slow | extraction alone | yes |
+| Settling 5 ms after a 10 us supply ramp, from discharged nodes and after 1 ms and 100 ms at 0 V, 0 and 70 C | 1 % | 0.0152 % | slow, 0 C, 1 ms off | extracted core | yes |
+| Start-up injection after settling | 1 % of the loop current | 0.0077 % | slow, 70 C | extracted core | yes |
 | Test-pin error against VREF | 3 mV | 0.0182 mV | fast | extracted core | yes |
-| VREF move 1 ms after a test-mode change | 1 mV | 0.613 mV | slow | extracted core | yes |
+| VREF move 1 ms after a test-mode change | 1 mV | 0.290 mV | slow | extracted core | yes |
 | Phase margin, first and second PTAT stage | 45 deg | 87.4 and 81.2 deg | slow, fast | schematic | yes |
 | Phase margin, test buffer, 10 and 100 pF | 45 deg | 69.8 deg (67.1 at 1.4 V) | fast, 100 pF | schematic | yes |
-| Model against transistors, 0 to 70 C, codes 0, 32 and 63 | 3 mV | 0.537 mV | fast | model against extracted core | yes |
+| Model against transistors, 0 to 70 C, codes 0, 32 and 63 | 3 mV | 0.539 mV | fast | model against extracted core | yes |
 | Logic bench, failed checks (RTL, netlist, slow and fast SDF) | 0 | 0 | | logic | yes |
 | Reset test in Icarus, unknown outputs | 0 | 0 | | logic | yes |
 | Worst slack, slow and fast Liberty, 5% derate | 0 ns or more | 30.54 ns | | routed logic | yes |
@@ -135,24 +135,26 @@ of signoff/core.toml run on the extraction alone.
 The project's own rows from the design review are met but one, and `signoff run` prints
 them with the rows above. Among them: the stages' headroom at slow is 25.21 mV
 against 25 mV, VDS(D3) of the second stage 145.4 mV at fast against 143 mV, the upturn at
-70 C 0.65 mV against 1 mV, the slope range on either side of the best code 83.7 and
-152.0 uV/C against 50, the test path's off leakage 0.31 pA out of VCTAT at fast, and the
+70 C 0.62 mV against 1 mV, the slope range on either side of the best code 83.7 and
+152.1 uV/C against 50, the test path's off leakage 0.31 pA out of VCTAT at fast, each
+restart of the settling bench begins within 0.5 uV of the settled VREF, and the
 keeper and mux gates never conduct together, with 4.16 ns of margin at slow on the routed
 logic (3.83 ns on the synthesised netlist in the run of e5bad43). The model's zero-slope
-code is 8.8 to 14.7, and VREF settles within 0.8 uV 10 ms after a trim code change from
+code is 8.8 to 14.7, and VREF settles within 1.1 uV 10 ms after a trim code change from
 63 to 0, the production trim's wait. The one
-missed is junction_share: VREF moves 5.86 mV at slow and 70 C (tt 4.98, fast 4.36 mV)
+missed is junction_share: VREF moves 5.87 mV at slow and 70 C (tt 4.99, fast 4.36 mV)
 when the junction areas of the stages and the trim are taken away, against 0.5 mV. That is
 the on trim units' own junctions, and doc/failures.rst records the three attempts.
 
-The drawn core measures 123.2 by 158.1 um, 19526 um2 as signoff/core.toml reports it, and
+The drawn core measures 123.0 by 158.4 um, 19532 um2 as signoff/core.toml reports it, and
 is DRC clean in Magic and in the kit's KLayout deck and LVS clean in netgen. The benches
 run once outside CI at the crossings of the ranges (fast and hot at 1.4 V, the MIM against
-the transistors) are in doc/crossings.rst; every row held there.
+the transistors, and the start-up's restarts at every process with both supply ends) are
+in doc/crossings.rst; every row held there.
 
 The four planted faults were each caught in that run: swapped mux gates by
 testpin_each_probe, three of the six output cells of the second stage's mirror left out
-of the layout by model_zero_slope_code (62.1 to 85.1), the gates of a follower pair
+of the layout by model_zero_slope_code (62.2 to 85.4), the gates of a follower pair
 exchanged in its common-centroid square by LVS, and the follower left enabled for probe 3
 by logic_bench.
 
@@ -185,11 +187,12 @@ READINGS.csv` prints the code); doc/trim_procedure.rst describes the test sequen
 its yield.
 
 `make check` is the test command. `.ci/run` installs what it needs into a virtual
-environment under build/ and then runs it. On the clean clone of b3455f1, `make check` took
-1297 s (22 minutes) on 8 cores with nothing else running, as `.ci/run` prints at the end;
-the pip install before it is not in that figure. The trim search solves whole curves only
-about the best code, and its 51 runs on the extracted core took about a minute each
-(doc/failures.rst).
+environment under build/ and then runs it. On the clean clone of 91b99ce, `make check` took
+1922 s (32 minutes) on 8 cores with nothing else running, as `.ci/run` prints at the end;
+the pip install before it is not in that figure. On the same machine a clean clone of
+6153b04, before the start-up change, took 2087 s, where its own clean-clone run had taken
+1439 s. The trim search solves whole curves only about the best code, and its
+51 runs on the extracted core took about a minute each (doc/failures.rst).
 
 ## Open items
 
@@ -197,14 +200,15 @@ Every row that is not met yet and every part that is not built yet stands in
 `signoff/pending`, which `make check` prints at the end. The row not met is junction_share
 (above). Two matched pairs of the drawn core, the bias loop's MN1 and MN2 and the second
 stage's K3 and K4, stand side by side between dummies rather than in common centroid; every
-PTAT pair is common-centroid (doc/layout.rst). The
+PTAT pair is common-centroid (doc/layout.rst). CI
+takes longer than the 30 minutes that it aims at (above). The
 rows on whole-circuit benches are printed by signoff as on the schematic, because the test
 path and the logic around the extracted core are not drawn, and signoff reads inner nets of
 the extracted core only by their flat names.
 
 The production trim meets the specification's 150 ppm/C in every draw of its yield run, but
-it chooses a code more than one away from the best in 169 of 900 draws of the model and in
-20 of 510 reading sets on the transistor curves of the CI run's trim netlists, with 0.5 mV
+it chooses a code more than one away from the best in 185 of 900 draws of the model and in
+31 of 510 reading sets on the transistor curves of the CI run's trim netlists, with 0.5 mV
 of reading error (doc/trim_procedure.rst).
 
 Design failures met on the way are in doc/failures.rst, and the review of the plan with the
