@@ -5,6 +5,7 @@
 .option gmin=1e-15 method=gear
 .param ramp=10u
 .csparam vddc={vdd}
+.csparam ramp_c={ramp}
 
 * The dc values hold the supply and trim5 at their final level in the operating point;
 * the transient starts from 0 V on the ramp.
@@ -52,7 +53,6 @@ xrep_loop rep_loop rep_vctat 0 0 sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32
 .save v(vref) v(xtop.vctat) v(xtop.vptat1) i(vrep_inject) i(vrep_loop)
 .control
 set num_threads=1
-set ramp_s = 10u
 option abstol=1e-15 itl1=2000
 op
 let vref_op = v(vref)
@@ -81,15 +81,16 @@ echo "drift_4_to_5ms_uv = $&drift_uv"
 * falls to 0 V in 10 us, stays off, and returns in 10 us; VREF is read 5 ms after the
 * ramp's end. Nodes that keep their charge while the supply is off must not stop the
 * bias loop from starting again. The step limit is 200 us here, which read the 1 ms
-* restart within 0.0013 % of a 20 us limit at ss, 1.4 V, 0 C and ff, 1.95 V, 70 C. Times
-* go through strings, because a vector does not outlive the plot that made it.
+* restart within 0.0013 % of a 20 us limit at ss, 1.4 V, 0 C and ff, 1.95 V, 70 C (schematic
+* core, decks kept outside the project). Times go through strings, because a vector does
+* not outlive the plot that made it.
 set worst_s = "$&error_cold_pct"
 set before_s = 0
 foreach off 1m 100m
   let t_down = 100u
-  let t_off = t_down + $ramp_s
+  let t_off = t_down + ramp_c
   let t_on = t_off + $off
-  let t_up = t_on + $ramp_s
+  let t_up = t_on + ramp_c
   let t_read = t_up + 5m
   let t_stop = t_read + 0.2m
   set t_down_s = "$&t_down"

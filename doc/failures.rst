@@ -163,14 +163,14 @@ Start-up that failed after a power-down
    stayed off. MN1 meanwhile pulled pg down, and the sense device, a unit on pg, read
    that as a running loop and pulled hold above 1 V, which held the injector off.
    *Fix:* hold now sits on a pMOS in accumulation whose well is hold, about 0.2 pF to
-   vdd, so every supply ramp lifts it to within about 0.1 V of vdd, and a power-down
+   vdd, so every supply ramp lifts it to within about 0.2 V of vdd, and a power-down
    pulls it below vss, where the well junction stops it. The sense is a unit on ng under
-   a cascode on nc, two lines that are fed through the pc cascodes, and the injector is
-   an nfet_01v8_lvt follower from vdd into VCTAT. After
-   1 ms and 100 ms off the same bench reads 0.015 % and 0.0011 % at slow and 0 C, and
-   the start from discharged nodes 0.011 % (CI run of 91b99ce). ``make crossings`` on
-   f7eca73 ran the restarts at tt and ss with 1.95 V and at tt and ff with 1.4 V, at 0
-   and 70 C, and every one settled within 0.008 % (doc/crossings.rst).
+   a cascode on nc, and both lines take their current from devices on pc, so the sense
+   stays off while pc sits near vdd. The injector is an nfet_01v8_lvt follower from vdd
+   into VCTAT. After 1 ms and 100 ms off the same bench reads 0.015 % and 0.0011 % at
+   slow and 0 C, and the start from discharged nodes 0.011 % (CI run of 91b99ce).
+   ``make crossings`` on f7eca73 ran the restarts at tt and ss with 1.95 V and at tt and
+   ff with 1.4 V, at 0 and 70 C, and every one settled within 0.008 % (doc/crossings.rst).
    *Then:* the first trial had a pfet_01v8 leak on hold and no sense cascode. Its
    operating point at ss, 1.95 V, 0 C came out dead (VREF 0.23 mV), because in DC only
    leakage sets hold, and that pMOS leaks about 1e-20 A at ss and 0 C. An nfet_01v8_lvt
@@ -469,6 +469,21 @@ Settling reference inside a slow tail
    the same figures as the 100 ms transient: at tt 0.0026 % (0 C) and a start-up share of
    0.0053 % (70 C); at slow 0.140 % against 0.142 % at 100 ms (0 C) and a share of
    0.0038 % (70 C) in both.
+
+Picosecond steps in the restarts at 70 C
+   *Seen:* once the ``settle`` bench powered the circuit down and up again, its run at
+   slow took 30 minutes at 70 C and 10 minutes at 0 C. A 20 us window from the start of a
+   ramp from 0 V at 70 C took 1801 time points and 26 Newton iterations a point, and a
+   repeat that saved every node put 1336 of its 1354 points in the first 2 us, with steps
+   down to 1 ps (``rusage``, the extracted core alone, decks kept outside the project). The first version of the restarts also printed
+   empty figures, because a vector made by ``let`` before a ``tran`` is gone once the new
+   plot is current.
+   *Cause:* near 0 V the devices carry femtoamperes, and the default vntol of 1 uV kept
+   Newton iterating on the kit models' internal body nodes.
+   *Fix:* the bench's transients run with vntol 10 uV, which cut the same window to 710
+   points, and the restarts with a 200 us step limit. The run at slow and 70 C took 7
+   minutes, and the figures moved by under 0.001 % at slow. Times and figures that cross
+   from one plot to the next go through ``set`` strings.
 
 Delay cells as port buffers in the logic's flow
    *Seen:* in the first run of ``scripts/logic_flow.py`` buffer_ports put a
